@@ -1,0 +1,212 @@
+#-------------------------------------------------------------------------------
+# tank.tcl   tank resonances and tuning-code coverage
+#-------------------------------------------------------------------------------
+source [file join [file dirname [info script]] spice.tcl]
+
+namespace eval tank {
+    variable codes 16
+}
+
+#---- input checks -------------------------------------------------------------
+proc tank::numbers {name values {least 1}} {
+    if {[llength $values] < $least} {
+        error "tank: $name holds [llength $values] values, needs at least $least"
+    }
+    foreach value $values {
+        if {![spice::number $value]} {
+            error "tank: $name holds '$value'"
+        }
+    }
+}
+
+proc tank::band {low high} {
+    tank::numbers band [list $low $high] 2
+    if {$high <= $low} {
+        error "tank: band $low to $high is empty"
+    }
+}
+
+#---- peak ---------------------------------------------------------------------
+# Frequency of the largest magnitude, refined by the parabola through the
+# greatest sample and its two neighbours. The sweep need not be even.
+proc tank::peak {freqs mags} {
+    tank::numbers frequencies $freqs 3
+    tank::numbers magnitudes $mags 3
+    if {[llength $freqs] != [llength $mags]} {
+        error "tank: [llength $freqs] frequencies against [llength $mags] magnitudes"
+    }
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        if {[lindex $freqs $i] <= [lindex $freqs [expr {$i - 1}]]} {
+            error "tank: frequencies do not rise at point $i"
+        }
+    }
+
+    set top 0
+    for {set i 1} {$i < [llength $mags]} {incr i} {
+        if {[lindex $mags $i] > [lindex $mags $top]} {
+            set top $i
+        }
+    }
+    if {$top == 0 || $top == [llength $mags] - 1} {
+        error "tank: no interior peak (largest value at point $top of [llength $mags])"
+    }
+
+    lassign [lrange $freqs [expr {$top - 1}] [expr {$top + 1}]] x0 x1 x2
+    lassign [lrange $mags  [expr {$top - 1}] [expr {$top + 1}]] y0 y1 y2
+    set slope0 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set slope1 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curvature [expr {($slope1 - $slope0) / ($x2 - $x0)}]
+    if {$curvature >= 0} {
+        return $x1
+    }
+    return [expr {($x0 + $x1) / 2.0 - $slope0 / (2.0 * $curvature)}]
+}
+
+# Loaded Q from the two points where the magnitude falls to 1/sqrt(2) of
+# its largest sample, each found by linear interpolation.
+proc tank::quality {freqs mags} {
+    set centre [tank::peak $freqs $mags]
+    set top [lsearch -exact -real $mags [tcl::mathfunc::max {*}$mags]]
+    set level [expr {[lindex $mags $top] / sqrt(2.0)}]
+
+    set lower ""
+    for {set i $top} {$i > 0} {incr i -1} {
+        set y0 [lindex $mags [expr {$i - 1}]]
+        set y1 [lindex $mags $i]
+        if {$y0 <= $level && $y1 > $level} {
+            set x0 [lindex $freqs [expr {$i - 1}]]
+            set x1 [lindex $freqs $i]
+            set lower [expr {$x0 + ($level - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
+            break
+        }
+    }
+    set upper ""
+    for {set i $top} {$i < [llength $mags] - 1} {incr i} {
+        set y0 [lindex $mags $i]
+        set y1 [lindex $mags [expr {$i + 1}]]
+        if {$y0 > $level && $y1 <= $level} {
+            set x0 [lindex $freqs $i]
+            set x1 [lindex $freqs [expr {$i + 1}]]
+            set upper [expr {$x0 + ($y0 - $level) * ($x1 - $x0) / ($y0 - $y1)}]
+            break
+        }
+    }
+    if {$lower eq "" || $upper eq ""} {
+        error "tank: the sweep does not hold both -3 dB points"
+    }
+    return [expr {$centre / ($upper - $lower)}]
+}
+
+#---- coverage of the band -----------------------------------------------------
+# Distance from each candidate frequency to its nearest resonance. The
+# farthest in-band point is a band edge or a midpoint between neighbours.
+proc tank::nearest {freq resonances} {
+    set best ""
+    foreach resonance $resonances {
+        set distance [expr {abs($freq - $resonance)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+        }
+    }
+    return $best
+}
+
+proc tank::candidates {resonances low high} {
+    set points [list $low $high]
+    set sorted [lsort -real $resonances]
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        set middle [expr {([lindex $sorted [expr {$i - 1}]] + [lindex $sorted $i]) / 2.0}]
+        if {$middle > $low && $middle < $high} {
+            lappend points $middle
+        }
+    }
+    return [lsort -real $points]
+}
+
+proc tank::worst_frequency {resonances low high} {
+    tank::numbers resonances $resonances
+    tank::band $low $high
+    set worst ""
+    set largest -1.0
+    foreach point [tank::candidates $resonances $low $high] {
+        set distance [tank::nearest $point $resonances]
+        if {$distance > $largest} {
+            set largest $distance
+            set worst $point
+        }
+    }
+    return $worst
+}
+
+proc tank::gap {resonances low high} {
+    set worst [tank::worst_frequency $resonances $low $high]
+    return [tank::nearest $worst $resonances]
+}
+
+proc tank::best_code {freq resonances} {
+    tank::numbers frequency [list $freq]
+    tank::numbers resonances $resonances
+    set best 0
+    for {set code 1} {$code < [llength $resonances]} {incr code} {
+        set distance [expr {abs($freq - [lindex $resonances $code])}]
+        if {$distance < abs($freq - [lindex $resonances $best])} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+#---- AC sweep of every code ---------------------------------------------------
+# Runs the antenna and the top level at each code in one deck. EXTRA holds
+# the bench's own lines: the operating point and anything else it needs.
+# Returns a dict from code to {freqs tank_mags tap_mags}.
+proc tank::sweep {extra {name tank_codes}} {
+    variable codes
+    set dir [spice::workdir]
+
+    set deck {}
+    lappend deck "* $name   AC sweep of every tuning code"
+    lappend deck [spice::preamble]
+    lappend deck ".param prf_dbm=-15 frf=2.44e9 rf_on=0 kick=0"
+    lappend deck "xant  rfp rfn 0 antenna"
+    lappend deck "xdut  rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 guro"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend deck "vt$bit  drive$bit 0 dc 0"
+        lappend deck "rt$bit  drive$bit t$bit 1k"
+    }
+    lappend deck $extra
+
+    lappend deck ".control"
+    for {set code 0} {$code < $codes} {incr code} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend deck "alter vt$bit dc = [expr {(($code >> $bit) & 1) ? 1.2 : 0.0}]"
+        }
+        lappend deck "ac dec 4000 1.9e9 3.1e9"
+        lappend deck "let tank_mag = mag(v(rfp) - v(rfn))"
+        lappend deck "let tap_mag = mag(v(xdut.xrect.s1p) - v(xdut.xrect.s1n))"
+        lappend deck "wrdata [file join $dir ${name}_$code.txt] tank_mag tap_mag"
+    }
+    lappend deck ".endc"
+    lappend deck ".end"
+
+    foreach old [glob -nocomplain [file join $dir ${name}_*.txt]] {
+        file delete $old
+    }
+    spice::run $name [join $deck \n]
+
+    set result [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        dict set result $code [spice::table [file join $dir ${name}_$code.txt] 2]
+    }
+    return $result
+}
+
+proc tank::resonances {extra {name tank_codes}} {
+    set sweep [tank::sweep $extra $name]
+    set result {}
+    dict for {code columns} $sweep {
+        lassign $columns freqs mags
+        lappend result [tank::peak $freqs $mags]
+    }
+    return $result
+}
