@@ -1,9 +1,100 @@
-* guro_rect.spice   STUB, replaced when the block lands
+*-------------------------------------------------------------------------------
+* guro_rect.spice   two-stage cross-coupled rectifier, stage-1 oscillator
+*-------------------------------------------------------------------------------
 .subckt guro_rect rfp rfn y1 y2 vss vmax ib1
-rstub_rfp rfp vss 1g
-rstub_rfn rfn vss 1g
-rstub_y1 y1 vss 1g
-rstub_y2 y2 vss 1g
-rstub_vmax vmax vss 1g
-rstub_ib1 ib1 vss 1g
+
+*---- stage 1, capacitive tap --------------------------------------------------
+* series 0.30 pF against about 0.30 pF at s1p/s1n gives a tap ratio near 2
+xctp   rfp   s1p   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
+xctn   rfn   s1n   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
+xcsp   s1p   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+xcsn   s1n   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+
+*---- stage 1, NMOS pair -------------------------------------------------------
+* Gates sit on the tank, whose two pins the antenna ties at DC, so the pair
+* has no differential gain below the RF band and cannot latch.
+* 8 uA a side from 0.6 V of gate bias
+xm1p   s1p   rfn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1p2  s1p   rfn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n   s1n   rfp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n2  s1n   rfp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+*---- stage 1, PMOS pair -------------------------------------------------------
+* Each gate is coupled from the far tank pin and biased from its own drain,
+* so the PMOS supplies what the NMOS takes with s1p/s1n near 0.25 V.
+* 20 um carries 8 uA at 0.3 V source-gate
+xm2p   s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2p2  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2p3  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2p4  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2n   s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2n2  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2n3  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2n4  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcgp   rfn   g2p   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
+xcgn   rfp   g2n   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
+* 400 kOhm: 80 ns with the coupling MIM, far above the RF period
+xrfp   g2p   s1p   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+xrfn   g2n   s1n   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+
+*---- stage 1, gate bias of the NMOS pair ---------------------------------------
+* 200 kOhm from each pin costs 2.5 uS across the tank
+xrcp   rfp   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
+xrcn   rfn   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
+* replica: four 0.42/0.15 in series against 6/0.15 a side, about 1:58;
+* the same length as the pair, because the short devices carry halo
+xmrep  vgn   vgn   vrep1 vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrep2 vrep1 vgn   vrep2 vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrep3 vrep2 vgn   vrep3 vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrep4 vrep3 vgn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcgn0  vgn   vss   sky130_fd_pr__cap_mim_m3_1  w=6 l=6
+
+*---- bias from ib1 ------------------------------------------------------------
+* ib1 is present in Phase 2 only; it is turned round onto VMAX because the
+* pair's gate bias lies above VC1.
+xmb1   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3   pb    pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb4   vgn   pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb5   vgn   pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*---- amplitude control --------------------------------------------------------
+* The detectors' gates are coupled from the pins and rest at VSS, so they
+* conduct only near the peaks of a swing above about 0.7 V differential.
+* Their current, mirrored ten times, drains vgn. Under a strong carrier the
+* pair falls back to class C.
+xcdp   rfp   dp    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
+xcdn   rfn   dn    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
+xrdp   dp    vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+xrdn   dn    vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+xmdp   dd    dp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdn   dd    dn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdm   dd    dd    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdo   dq    dd    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdq   dq    dq    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmds   vgn   dq    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdd   dd    vss   sky130_fd_pr__cap_mim_m3_1  w=4 l=4
+
+*---- stage 2 ------------------------------------------------------------------
+* 0.3 pF coupling against about 40 fF of node keeps 90% of the tank swing
+xc2p   rfp   s2p   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
+xc2n   rfn   s2n   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
+* 5.3 uA out with Y2 - Y1 near 0.7 V
+xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*---- reservoirs ---------------------------------------------------------------
+xcy1   y1    vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+xcy2   y2    vss   sky130_fd_pr__cap_mim_m3_1  w=22 l=22
+
+*---- wire estimates -----------------------------------------------------------
+cwrp   rfp   vss   10f
+cwrn   rfn   vss   10f
+cws1p  s1p   vss   3f
+cws1n  s1n   vss   3f
+cwy1   y1    vss   5f
+cwy2   y2    vss   5f
+
 .ends

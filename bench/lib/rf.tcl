@@ -1,0 +1,135 @@
+#-------------------------------------------------------------------------------
+# rf.tcl   RF averaging windows, envelopes and crossings
+#-------------------------------------------------------------------------------
+namespace eval rf {}
+
+# Window of exactly CYCLES carrier periods that ends at TEND, as {from to}.
+proc rf::window {freq tend cycles} {
+    if {$freq <= 0 || $cycles < 1} {
+        error "rf: window needs a positive frequency and at least one cycle"
+    }
+    set span [expr {double(int($cycles)) / $freq}]
+    if {$span > $tend} {
+        error "rf: $cycles cycles at $freq Hz do not fit before $tend s"
+    }
+    return [list [expr {$tend - $span}] $tend]
+}
+
+# Largest magnitude of a wrdata vector between FROM and TO.
+proc rf::envelope {file from to} {
+    lassign [spice::table $file 1] times values
+    set peak -1.0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set peak [expr {max($peak, abs($value))}]
+        }
+    }
+    if {$peak < 0} {
+        error "rf: $file holds no point between $from and $to"
+    }
+    return $peak
+}
+
+# First time at which a wrdata vector crosses LEVEL in DIRECTION (rise or
+# fall), interpolated between points.
+proc rf::crossing {file level direction {after 0.0}} {
+    lassign [spice::table $file 1] times values
+    set previous {}
+    foreach time $times value $values {
+        if {$time < $after} continue
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            set rising  [expr {$v0 < $level && $value >= $level}]
+            set falling [expr {$v0 > $level && $value <= $level}]
+            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+                return [expr {$t0 + ($level - $v0) * ($time - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    if {$direction ni {rise fall}} {
+        error "rf: direction must be rise or fall, not $direction"
+    }
+    error "rf: $file never crosses $level ($direction)"
+}
+
+# The worst of several figures: the least for a floor, the largest for a
+# ceiling.
+proc rf::worst {values bound} {
+    if {[llength $values] == 0} {
+        error "rf: no figures to choose from"
+    }
+    foreach value $values {
+        if {![spice::number $value]} {
+            error "rf: '$value' is not a number"
+        }
+    }
+    switch -- $bound {
+        min     { return [tcl::mathfunc::min {*}$values] }
+        max     { return [tcl::mathfunc::max {*}$values] }
+        default { error "rf: bound must be min or max, not $bound" }
+    }
+}
+
+#---- block-bench decks --------------------------------------------------------
+# A transient deck of the antenna and guro_core with VC1 and VRECT held
+# through 1 Ohm, the phase driven through 100 kOhm and the trim pins through
+# 1 kOhm. SETTINGS is a dict: frf prf_dbm rf_on kick code threshold vc1
+# vrect phase load tstop save control.
+proc rf::deck {settings} {
+    set defaults [dict create prf_dbm -15 rf_on 1 kick 0 threshold 4 load 0 \
+                      save {} control {}]
+    set settings [dict merge $defaults $settings]
+    foreach key {frf code vc1 vrect phase tstop} {
+        if {![dict exists $settings $key]} {
+            error "rf: deck needs $key"
+        }
+    }
+    dict with settings {}
+
+    set lines {}
+    lappend lines "* GURO block bench"
+    lappend lines [spice::preamble]
+    lappend lines ".include $spice::root/bench/core.spice"
+    lappend lines ".param prf_dbm=$prf_dbm frf=$frf rf_on=$rf_on kick=$kick"
+    lappend lines "xant   rfp rfn 0 antenna"
+    lappend lines "xdut   rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 phase guro_core"
+    lappend lines "vc1    vc1s 0 $vc1"
+    lappend lines "rc1    vc1s vc1 1"
+    lappend lines "vrect  vrects 0 $vrect"
+    lappend lines "rrect  vrects vrect 1"
+    if {$load} {
+        lappend lines "rload  vrect 0 1.8meg"
+    }
+    set level [expr {$phase ? $vc1 : 0}]
+    lappend lines "vphase phases 0 $level"
+    lappend lines "rphase phases phase 100k"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set value [expr {(($code >> $bit) & 1) ? 1.2 : 0}]
+        lappend lines "vt$bit    t${bit}s 0 $value"
+        lappend lines "rt$bit    t${bit}s t$bit 1k"
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set value [expr {(($threshold >> $bit) & 1) ? 1.2 : 0}]
+        lappend lines "vth$bit   th${bit}s 0 $value"
+        lappend lines "rth$bit   th${bit}s th$bit 1k"
+    }
+    lappend lines "rvaux  vaux 0 100meg"
+    lappend lines ".save i(vc1) i(vrect) v(rfp) v(rfn) $save"
+    lappend lines ".control"
+    lappend lines "tran 10p $tstop 0 10p"
+    lappend lines $control
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# Carrier level of the run: the row's prf_dbm where signoff passes one.
+proc rf::power {} {
+    foreach name {SIGNOFF_PRF_DBM SIGNOFF_prf_dbm} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            return $::env($name)
+        }
+    }
+    return -15
+}

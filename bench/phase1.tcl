@@ -1,0 +1,52 @@
+#-------------------------------------------------------------------------------
+# phase1.tcl   Phase-1 net charging of C1 at 0.60 V
+#-------------------------------------------------------------------------------
+set here [file dirname [info script]]
+source [file join $here lib spice.tcl]
+source [file join $here lib rf.tcl]
+source [file join $here lib tank.tcl]
+
+set band_low  2.40e9
+set band_high 2.48e9
+set tstop     1.2e-6
+set cycles    400
+
+#---- tank at this corner ------------------------------------------------------
+set operating_point [join {
+    "vc1s  vc1h  0  dc 0.60"
+    "rc1s  vc1h  vc1  10"
+    "vrs   vrh   0  dc 1.2"
+    "rrs   vrh   vrect  10"
+    "vths  thl   0  dc 0"
+    "rth0  thl   th0  1k"
+    "rth1  thl   th1  1k"
+    "rth2  thl   th2  1k"
+    ".nodeset v(xdut.phase)=0"
+} \n]
+
+if {[catch {
+    set resonances [tank::resonances $operating_point phase1_codes]
+    set worst [tank::worst_frequency $resonances $band_low $band_high]
+
+    #---- charging at each frequency -------------------------------------------
+    set currents {}
+    foreach {label freq} [list 2400 $band_low 2480 $band_high worst $worst] {
+        set code [tank::best_code $freq $resonances]
+        lassign [rf::window $freq $tstop $cycles] from to
+        set control [join [list \
+            "meas tran icharge avg i(vc1) from=$from to=$to" \
+            "echo \"icharge = \$&icharge\""] \n]
+        set deck [rf::deck [dict create frf $freq prf_dbm [rf::power] code $code \
+                     vc1 0.60 vrect 1.2 phase 0 tstop $tstop control $control]]
+        set figures [spice::figures [spice::run phase1_$label $deck icharge]]
+        set current [expr {[spice::figure $figures icharge] * 1e6}]
+        spice::print ic1_net_${label}_ua $current
+        spice::print code_$label $code %d
+        lappend currents $current
+    }
+    spice::print worst_mhz [expr {$worst / 1e6}] %.2f
+    spice::print ic1_net_ua [rf::worst $currents min]
+} message]} {
+    puts stderr "phase1: $message"
+    exit 1
+}

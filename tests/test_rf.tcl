@@ -1,0 +1,34 @@
+#-------------------------------------------------------------------------------
+# test_rf.tcl   RF windows, envelopes, crossings and worst figures
+#-------------------------------------------------------------------------------
+source [file join $root bench lib spice.tcl]
+source [file join $root bench lib rf.tcl]
+
+#---- windows ------------------------------------------------------------------
+near  rf_window_start     {lindex [rf::window 2.5e9 1e-6 100] 0} 0.96e-6 1e-9
+near  rf_window_end       {lindex [rf::window 2.5e9 1e-6 100] 1} 1e-6 1e-9
+fails rf_window_too_long  {rf::window 2.5e9 10e-9 100} "*do not fit*"
+fails rf_window_no_cycles {rf::window 2.5e9 1e-6 0} "*at least one cycle*"
+
+#---- envelope -----------------------------------------------------------------
+near  rf_envelope_late    {rf::envelope tests/cases/rf_sine.txt 15e-9 20e-9} 0.4 0.01
+near  rf_envelope_early   {rf::envelope tests/cases/rf_sine.txt 0 9e-9} 0.1 0.01
+fails rf_envelope_empty   {rf::envelope tests/cases/rf_sine.txt 30e-9 40e-9} "*no point*"
+fails rf_envelope_garbled {rf::envelope tests/cases/rf_garbled.txt 0 1} "*fields*"
+
+#---- crossings ----------------------------------------------------------------
+near  rf_crossing_rise    {rf::crossing tests/cases/rf_ramp.txt 0.6 rise} 0.6e-6 1e-6
+near  rf_crossing_fall    {rf::crossing tests/cases/rf_ramp.txt 0.6 fall} 1.4e-6 1e-6
+near  rf_crossing_after   {rf::crossing tests/cases/rf_ramp.txt 0.3 fall 0.5e-6} 1.7e-6 1e-6
+fails rf_crossing_never   {rf::crossing tests/cases/rf_ramp.txt 1.5 rise} "*never crosses*"
+fails rf_crossing_missing {rf::crossing tests/cases/no_such_ramp.txt 0.5 rise} "*no table*"
+
+#---- worst --------------------------------------------------------------------
+near  rf_worst_floor      {rf::worst {1.3 0.9 1.1} min} 0.9 1e-9
+near  rf_worst_floor_rev  {rf::worst {1.1 0.9 1.3} min} 0.9 1e-9
+near  rf_worst_ceiling    {rf::worst {5.2 6.1 4.8} max} 6.1 1e-9
+near  rf_worst_ceil_rev   {rf::worst {4.8 6.1 5.2} max} 6.1 1e-9
+near  rf_worst_negative   {rf::worst {-2.0 0.5} max} 0.5 1e-9
+fails rf_worst_empty      {rf::worst {} min} "*no figures*"
+fails rf_worst_garbled    {rf::worst {1.0 nan} min} "*not a number*"
+fails rf_worst_bound      {rf::worst {1.0 2.0} least} "*bound*"
