@@ -1,9 +1,118 @@
-* guro_ctrl.spice   STUB, replaced when the block lands
+*-------------------------------------------------------------------------------
+* guro_ctrl.spice   VMAX selector, level shifter, switches S1 to S3, clamp
+*-------------------------------------------------------------------------------
 .subckt guro_ctrl vc1 vrect y1 y2 vss phase vmax
-rstub_vc1 vc1 vss 1g
-rstub_vrect vrect vss 1g
-rstub_y1 y1 vss 1g
-rstub_y2 y2 vss 1g
-rstub_phase phase vss 1g
-rstub_vmax vmax vss 1g
+
+*---- VMAX selector ------------------------------------------------------------
+* vc1 side: long L, since it leaks VRECT into C1; 4 um charges the reservoir at power-up
+xmsa   vmax  vrect vc1   vmax  sky130_fd_pr__pfet_01v8_lvt w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
+* vrect side: wide, refills the reservoir after each S1 gate edge
+xmsb   vmax  vc1   vrect vmax  sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5  ad=2.9    as=2.9    pd=20.6   ps=20.6
+* reservoir, 1.82 pF, five times the S1 gate
+xcres  vmax  vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+* wire estimate
+cwvmax vmax  vss   20f
+
+*---- phase inverter, VC1 domain -----------------------------------------------
+* long L keeps the Phase-2 leakage from C1 low
+xmip   inb   phase vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
+* 4 um: inb must fall before the set mirror has raised q
+xmin   inb   phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+*---- level shifter ------------------------------------------------------------
+* Each output is raised by a mirror whose input branch is cut by the other
+* output once the latch has turned, so no device ever fights a full-on
+* keeper and the shifter draws only leakage at rest.
+* set branch
+* 6 um: 60 nA at VC1 0.45 V, ss_cold
+xmn1   an    phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.6   ps=12.6
+xmc1   a     qb    an    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmp3   a     a     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+* mirror gain 3
+xmp4   q     a     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58
+* reset branch
+xmn3   bn    inb   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmc2   b     q     bn    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmp5   b     b     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmp6   qb    b     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58
+* pull-downs
+xmn2   q     inb   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmn4   qb    phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+* keepers, only strong enough to beat leakage
+xmk1   q     qb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmk2   qb    q     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+*---- break-before-make gates --------------------------------------------------
+* S3 and S1 close only once g2 is high (S2 open); S2 closes only once g3 is
+* high (S3 open).
+* S2 gate, high in Phase 2
+x2pa   n2    qb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x2pb   n2    g3d   vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x2na   n2    qb    x2x   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x2nb   x2x   g3d   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x2ip   m2    n2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x2in   m2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+x2op   g2    m2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+x2on   g2    m2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+* S3 gate, low in Phase 2
+x3pa   n3    q     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x3pb   n3    g2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x3na   n3    q     x3x   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x3nb   x3x   g2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x3ip   m3    n3    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+x3in   m3    n3    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+x3op   g3    m3    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+x3on   g3    m3    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+* g3 seen by the S2 gate through a slow stage, so that S3 is fully off before
+* S2 starts to close
+x3dp   d3    g3    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x3dn   d3    g3    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=4    ad=0.122  as=0.122  pd=1.42   ps=1.42
+xcd3   d3    vss   sky130_fd_pr__cap_mim_m3_1  w=4 l=4
+x3ep   g3d   d3    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x3en   g3d   d3    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+* S1 gate, low in Phase 2
+x1pa   n1    q     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x1pb   n1    g2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x1na   n1    q     x1x   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x1nb   x1x   g2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x1ip   m1    n1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+x1in   m1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
+x1op   g1    m1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
+x1on   g1    m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+*---- switches -----------------------------------------------------------------
+* S1: 60 um in two halves, 3 mV at 6 uA and VC1 0.52 V, ss_cold
+xms1a  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
+xms1b  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
+* S2: body on Y2 for the full Phase-1 drive; long L for its Phase-2 leakage
+xms2   vc1   g2    y2    y2    sky130_fd_pr__pfet_01v8_lvt w=20    l=1    ad=5.8    as=5.8    pd=40.6   ps=40.6
+* S3: hvt, since its gate is only at VRECT when open in Phase 1
+xms3   vrect g3    y2    vmax  sky130_fd_pr__pfet_01v8_hvt w=20    l=0.15 ad=5.8    as=5.8    pd=40.6   ps=40.6
+
+*---- VRECT clamp --------------------------------------------------------------
+xclamp vrect vss guro_ctrl_clamp
+
+.ends
+
+.subckt guro_ctrl_clamp vrect vss
+* Two diode stacks, one NMOS diode apart, race through mirrors into z. The
+* wide four-diode stack wins at low VRECT, the narrow three-diode one above
+* about 1.55 V, and z turns the shunt on. Thresholds cancel to first order,
+* so the knee holds within 0.12 V over the corners.
+xmca   pa    pa    vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmca1  pa    pa    ca1   vss   sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmca2  ca1   ca1   ca2   vss   sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmca3  ca2   ca2   vss   vss   sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmcb   pb    pb    vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+* 24 um: sets the knee
+xmcb1  pb    pb    cb1   vss   sky130_fd_pr__nfet_01v8     w=24    l=2    ad=6.96   as=6.96   pd=48.6   ps=48.6
+xmcb2  cb1   cb1   cb2   vss   sky130_fd_pr__nfet_01v8     w=24    l=2    ad=6.96   as=6.96   pd=48.6   ps=48.6
+xmcb3  cb2   cb2   nb    vss   sky130_fd_pr__nfet_01v8     w=24    l=2    ad=6.96   as=6.96   pd=48.6   ps=48.6
+xmcb4  nb    nb    vss   vss   sky130_fd_pr__nfet_01v8     w=24    l=2    ad=6.96   as=6.96   pd=48.6   ps=48.6
+* comparison
+xmzp   z     pa    vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmzn   z     nb    vss   vss   sky130_fd_pr__nfet_01v8     w=24    l=2    ad=6.96   as=6.96   pd=48.6   ps=48.6
+* shunt
+xmsh   vrect z     vss   vss   sky130_fd_pr__nfet_01v8     w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
 .ends
