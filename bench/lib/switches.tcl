@@ -85,3 +85,21 @@ proc switches::integral {times values from to} {
 proc switches::average {times values from to} {
     return [expr {[switches::integral $times $values $from $to] / ($to - $from)}]
 }
+
+#---- worst case ---------------------------------------------------------------
+# The least or the most of the figures of several runs.
+proc switches::worst {kind values} {
+    if {$kind ni {least most}} {
+        error "switches: worst takes least or most, not '$kind'"
+    }
+    if {[llength $values] == 0} {
+        error "switches: no figures to choose from"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "switches: '$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $values]
+    return [expr {$kind eq "least" ? [lindex $sorted 0] : [lindex $sorted end]}]
+}
