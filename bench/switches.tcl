@@ -117,20 +117,21 @@ proc gate_charge {vc1} {
     append deck "
 .control
 set num_threads=1
-save i(vvr)
+save i(vvr) i(vvc1)
 tran 0.2n 11u 0 2n
-wrdata [file join [spice::workdir] charge.txt] i(vvr)
+wrdata [file join [spice::workdir] charge.txt] i(vvr) i(vvc1)
 .endc
 .end
 "
     spice::run charge $deck
-    lassign [spice::table [file join [spice::workdir] charge.txt] 1] time ivrect
+    lassign [spice::table [file join [spice::workdir] charge.txt] 2] time ivrect ivc1
     set drawn [lmap i $ivrect {expr {-$i}}]
     set static_1 [switches::average $time $drawn 3.0e-6 3.9e-6]
     set static_2 [switches::average $time $drawn 6.0e-6 6.9e-6]
     set total    [switches::integral $time $drawn 3.9e-6 10.5e-6]
     set static   [expr {$static_1 * (4.0e-6 - 3.9e-6 + 10.5e-6 - 7.0e-6) + $static_2 * 3.0e-6}]
-    return [expr {$total - $static}]
+    set into_vc1 [switches::average $time $ivc1 6.0e-6 6.9e-6]
+    return [list [expr {$total - $static}] $into_vc1]
 }
 
 #---- power-up -----------------------------------------------------------------
@@ -190,36 +191,32 @@ meas dc leak find drawn at=1.2
 }
 
 #---- run ----------------------------------------------------------------------
-set gaps {gap_2_1 {} gap_2_3 {} gap_3_2 {}}
-set delays {}
-foreach vc1 {0.52 0.60} {
-    set result [cycle $vc1]
-    foreach key {gap_2_1 gap_2_3 gap_3_2} {
-        dict lappend gaps $key [dict get $result $key]
-    }
-    lappend delays [dict get $result delay]
-    if {$vc1 == 0.52} {
-        set s1_drop [dict get $result s1_drop]
-        set s3_drop [dict get $result s3_drop]
-    } else {
-        set s2_drop [dict get $result s2_drop]
-    }
+# 0.52 and 0.60 V are the operating points; 0.45 V is the lower edge of the
+# control's range and enters only the break-before-make gaps.
+set levels {0.45 0.52 0.60}
+foreach vc1 $levels {
+    dict set cycles $vc1 [cycle $vc1]
+}
+proc figures_of {key vc1s} {
+    return [lmap vc1 $vc1s {dict get $::cycles $vc1 $key}]
 }
 lassign [rest 0.60] loss draw
-set charge [gate_charge 0.60]
+lassign [gate_charge 0.60] charge into_vc1
 set started [powerup]
 lassign [clamp] clamp_v clamp_leak
 
-spice::print bbm_s2_open_to_s1_close_ns [expr {1e9 * [switches::worst least [dict get $gaps gap_2_1]]}]
-spice::print bbm_s2_open_to_s3_close_ns [expr {1e9 * [switches::worst least [dict get $gaps gap_2_3]]}]
-spice::print bbm_s3_open_to_s2_close_ns [expr {1e9 * [switches::worst least [dict get $gaps gap_3_2]]}]
-spice::print delay_phase_to_s1_ns       [expr {1e9 * [switches::worst most $delays]}]
-spice::print s1_drop_mv                 [expr {1e3 * $s1_drop}]
-spice::print s2_drop_mv                 [expr {1e3 * $s2_drop}]
-spice::print s3_drop_mv                 [expr {1e3 * $s3_drop}]
+spice::print bbm_s2_open_to_s1_close_ns [expr {1e9 * [switches::worst least [figures_of gap_2_1 $levels]]}]
+spice::print bbm_s2_open_to_s3_close_ns [expr {1e9 * [switches::worst least [figures_of gap_2_3 $levels]]}]
+spice::print bbm_s3_open_to_s2_close_ns [expr {1e9 * [switches::worst least [figures_of gap_3_2 $levels]]}]
+spice::print delay_phase_to_s1_ns       [expr {1e9 * [switches::worst most [figures_of delay {0.52 0.60}]]}]
+spice::print delay_vc1_045_ns           [expr {1e9 * [figures_of delay 0.45]}]
+spice::print s1_drop_mv                 [expr {1e3 * [figures_of s1_drop 0.52]}]
+spice::print s2_drop_mv                 [expr {1e3 * [figures_of s2_drop 0.60]}]
+spice::print s3_drop_mv                 [expr {1e3 * [figures_of s3_drop 0.52]}]
 spice::print vrect_loss_phase1_na       [expr {1e9 * $loss}]
 spice::print vc1_draw_na                [expr {1e9 * $draw}]
 spice::print gate_charge_pc             [expr {1e12 * $charge}]
+spice::print vc1_inflow_phase2_na       [expr {1e9 * $into_vc1}]
 spice::print powerup_phase1             $started
 spice::print clamp_v_10ua               $clamp_v
 spice::print clamp_leak_na              [expr {1e9 * $clamp_leak}]

@@ -15,7 +15,7 @@ cwvmax vmax  vss   20f
 
 *---- phase inverter, VC1 domain -----------------------------------------------
 * long L keeps the Phase-2 leakage from C1 low
-xmip   inb   phase vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
+xmip   inb   phase vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 * 4 um: inb must fall before the set mirror has raised q
 xmin   inb   phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
@@ -24,8 +24,9 @@ xmin   inb   phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.1
 * output once the latch has turned, so no device ever fights a full-on
 * keeper and the shifter draws only leakage at rest.
 * set branch
-* 6 um: 60 nA at VC1 0.45 V, ss_cold
-xmn1   an    phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.6   ps=12.6
+* stacked pair: 40 nA at VC1 0.45 V, ss_cold, and a third of the leakage of one device, which the mirror would triple
+xmn1   an    phase an2   vss   sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.6   ps=16.6
+xmn1s  an2   phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.6   ps=16.6
 xmc1   a     qb    an    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmp3   a     a     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 * mirror gain 3
@@ -52,13 +53,19 @@ x2na   n2    qb    x2x   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2
 x2nb   x2x   g3d   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
 x2ip   m2    n2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
 x2in   m2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
-x2op   g2    m2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
+x2op   g2    m2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
 x2on   g2    m2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+* g2 seen by the S1 and S3 gates through a short delay, so that S2 is off
+* before they start to close
+x2dp   d2    g2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x2dn   d2    g2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x2ep   g2d   d2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x2en   g2d   d2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 * S3 gate, low in Phase 2
 x3pa   n3    q     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
-x3pb   n3    g2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x3pb   n3    g2d   vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
 x3na   n3    q     x3x   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
-x3nb   x3x   g2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x3nb   x3x   g2d   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
 x3ip   m3    n3    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
 x3in   m3    n3    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 x3op   g3    m3    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -72,18 +79,19 @@ x3ep   g3d   d3    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.1
 x3en   g3d   d3    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 * S1 gate, low in Phase 2
 x1pa   n1    q     vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
-x1pb   n1    g2    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
+x1pb   n1    g2d   vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.122  as=0.122  pd=1.42   ps=1.42
 x1na   n1    q     x1x   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
-x1nb   x1x   g2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
+x1nb   x1x   g2d   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26
 x1ip   m1    n1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
 x1in   m1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 x1op   g1    m1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 x1on   g1    m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 *---- switches -----------------------------------------------------------------
-* S1: 60 um in two halves, 3 mV at 6 uA and VC1 0.52 V, ss_cold
+* S1: 90 um in three parts, 3 mV at 6 uA and VC1 0.52 V; more would cost gate charge at ff_hot
 xms1a  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
 xms1b  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
+xms1c  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
 * S2: body on Y2 for the full Phase-1 drive; long L for its Phase-2 leakage
 xms2   vc1   g2    y2    y2    sky130_fd_pr__pfet_01v8_lvt w=20    l=1    ad=5.8    as=5.8    pd=40.6   ps=40.6
 * S3: hvt, since its gate is only at VRECT when open in Phase 1
