@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench lib spice.tcl]
 source [file join $root bench lib switches.tcl]
+cd [spice::workdir]
 
 # A switch counts as off below this source-gate voltage and as on above it.
 set threshold 0.1

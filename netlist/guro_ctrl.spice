@@ -4,7 +4,7 @@
 .subckt guro_ctrl vc1 vrect y1 y2 vss phase vmax
 
 *---- VMAX selector ------------------------------------------------------------
-* vc1 side: long L, since it leaks VRECT into C1; 4 um charges the reservoir at power-up
+* vc1 side: L of 2 um because it leaks VRECT into C1; 4 um charges the reservoir at power-up
 xmsa   vmax  vrect vc1   vmax  sky130_fd_pr__pfet_01v8_lvt w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58
 * vrect side: wide, refills the reservoir after each S1 gate edge
 xmsb   vmax  vc1   vrect vmax  sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5  ad=2.9    as=2.9    pd=20.6   ps=20.6
@@ -24,7 +24,7 @@ xmin   inb   phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.1
 * output once the latch has turned, so no device ever fights a full-on
 * keeper and the shifter draws only leakage at rest.
 * set branch
-* stacked pair: 40 nA at VC1 0.45 V, ss_cold, and a third of the leakage of one device, which the mirror would triple
+* stacked pair, since the mirror triples whatever this branch leaks in Phase 1
 xmn1   an    phase an2   vss   sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.6   ps=16.6
 xmn1s  an2   phase vss   vss   sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.6   ps=16.6
 xmc1   a     qb    an    vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -88,25 +88,27 @@ x1op   g1    m1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.2
 x1on   g1    m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 *---- switches -----------------------------------------------------------------
-* S1: 90 um in three parts, 3 mV at 6 uA and VC1 0.52 V; more would cost gate charge at ff_hot
+* S1: 90 um in three parts, 3.3 mV at 6 uA and VC1 0.52 V (tt), 15 mV at ss_cold; wider costs gate charge
 xms1a  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
 xms1b  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
 xms1c  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6
-* S2: body on Y2 for the full Phase-1 drive; long L for its Phase-2 leakage
+* S2: body on Y2 for full Phase-1 drive; L of 1 um holds its Phase-2 leakage to a few nA
 xms2   vc1   g2    y2    y2    sky130_fd_pr__pfet_01v8_lvt w=20    l=1    ad=5.8    as=5.8    pd=40.6   ps=40.6
-* S3: hvt, since its gate is only at VRECT when open in Phase 1
+* S3: hvt, because its gate only reaches VRECT when open and an lvt device would leak
 xms3   vrect g3    y2    vmax  sky130_fd_pr__pfet_01v8_hvt w=20    l=0.15 ad=5.8    as=5.8    pd=40.6   ps=40.6
 
-*---- VRECT clamp --------------------------------------------------------------
+*---- clamp --------------------------------------------------------------------
 xclamp vrect vss guro_ctrl_clamp
 
 .ends
 
+*---- VRECT clamp, instantiated above ------------------------------------------
 .subckt guro_ctrl_clamp vrect vss
-* Two diode stacks, one NMOS diode apart, race through mirrors into z. The
-* wide four-diode stack wins at low VRECT, the narrow three-diode one above
-* about 1.55 V, and z turns the shunt on. Thresholds cancel to first order,
-* so the knee holds within 0.12 V over the corners.
+* Two diode stacks from VRECT, four and five devices high, race through
+* mirrors into z. The wide five-device stack carries more at low VRECT, the
+* narrow four-device one grows faster and wins above the knee, and z then
+* turns the shunt on. Thresholds cancel to first order, so the knee stays
+* between 1.57 and 1.69 V over the corners.
 xmca   pa    pa    vrect vrect sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmca1  pa    pa    ca1   vss   sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmca2  ca1   ca1   ca2   vss   sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
