@@ -1,0 +1,63 @@
+start-up of the reference and first close, VC1 from 0 V
+*-------------------------------------------------------------------------------
+* startup.spice   reference start-up and first Phase-2 decision
+*-------------------------------------------------------------------------------
+.include ../netlist/guro.spice
+.include ../bench/antenna.spice
+.param prf_dbm=-15 frf=2.44e9 rf_on=0 kick=0
+
+*---- circuit ------------------------------------------------------------------
+xguro  rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2   guro
+xant   rfp rfn 0                                         antenna
+
+*---- C1 charge and C2 ---------------------------------------------------------
+* 1 uA into the 200 pF of C1 is 5 mV/us
+ichg   0     vc1   dc 1u
+xc2    vrect 0     sky130_fd_pr__cap_mim_m3_1  w=30 l=30 m=550
+xrl    vrect 0     0  sky130_fd_pr__res_xhigh_po  w=0.35 l=244
+
+*---- trim pins ----------------------------------------------------------------
+* tuning code 0, threshold code 4 (the default)
+vt0    b0    0     0
+rt0    b0    t0    1k
+vt1    b1    0     0
+rt1    b1    t1    1k
+vt2    b2    0     0
+rt2    b2    t2    1k
+vt3    b3    0     0
+rt3    b3    t3    1k
+vth0   a0    0     0
+rth0   a0    th0   1k
+vth1   a1    0     0
+rth1   a1    th1   1k
+vth2   a2    0     1.2
+rth2   a2    th2   1k
+
+.save v(vc1) v(xguro.phase) @m.xguro.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+
+.control
+set num_threads=1
+
+* reference current: the diode branch of the core
+tran 100n 116u uic
+let iref = @m.xguro.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran iref_final avg iref from=110u to=116u
+let settle = abs(iref / iref_final - 1) - 0.05
+meas tran t_ok when settle=0 cross=last
+meas tran vc1_ref_ok_v find v(vc1) at=t_ok
+let iref_na = iref_final * 1e9
+echo "iref_na = $&iref_na"
+
+* phase stands in for S1 until guro_ctrl lands: its first rise is the first close
+tran 100n 140u uic
+let half = v(xguro.phase) - 0.5 * v(vc1)
+meas tran t_close when half=0 rise=1
+meas tran vc1_first_close_v find v(vc1) at=t_close
+
+alter ichg dc=0.1u
+tran 1u 1400u uic
+let half = v(xguro.phase) - 0.5 * v(vc1)
+meas tran t_close_slow when half=0 rise=1
+meas tran vc1_first_close_slow_v find v(vc1) at=t_close_slow
+.endc
+.end

@@ -1,0 +1,26 @@
+#-------------------------------------------------------------------------------
+# test_trim.tcl   threshold crossings, trim choice and lag
+#-------------------------------------------------------------------------------
+source [file join $root bench lib spice.tcl]
+source [file join $root bench lib trim.tcl]
+
+#---- crossings ----------------------------------------------------------------
+near  trim_vh_rise      {trim::crossing [spice::table tests/cases/trim_ramp.txt 2] rise} 0.595  0.005
+near  trim_vl_fall      {trim::crossing [spice::table tests/cases/trim_ramp.txt 2] fall} 0.495  0.005
+fails trim_edge_bad     {trim::crossing [spice::table tests/cases/trim_ramp.txt 2] up} *edge*
+fails trim_never_armed  {trim::crossing [spice::table tests/cases/trim_low.txt 2] rise} *never*
+fails trim_garbled      {trim::crossing [spice::table tests/cases/trim_garbled.txt 2] rise} *holds*
+fails trim_missing      {trim::crossing [spice::table tests/cases/trim_none.txt 2] rise} "*no table*"
+
+#---- code choice --------------------------------------------------------------
+same  trim_choose_up    {trim::choose {0 0.70 1 0.61 2 0.58} 0.60} 1
+same  trim_choose_down  {trim::choose {2 0.58 1 0.61 0 0.70} 0.60} 1
+same  trim_choose_high  {trim::choose {3 0.59 4 0.605} 0.60} 4
+same  trim_choose_low   {trim::choose {4 0.605 3 0.59} 0.60} 4
+same  trim_choose_tie   {trim::choose {5 0.58 2 0.62} 0.60} 2
+fails trim_choose_none  {trim::choose {} 0.60} "*no code*"
+fails trim_choose_bad   {trim::choose {1 x} 0.60} "*VH*"
+
+#---- lag ----------------------------------------------------------------------
+near  trim_lag_known    {trim::lag [spice::table tests/cases/trim_lag.txt 2] 0.25 0.55} 0.2e-6 0.02
+fails trim_lag_short    {trim::lag [spice::table tests/cases/trim_lag.txt 2] 0.25 0.9} "*does not pass*"
