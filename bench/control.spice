@@ -32,9 +32,20 @@ xrect  rfp rfn y1 y2 0 vmax ib1                          guro_rect
 xctrl  vc1 vrect y1 y2 0 phase vmax                      guro_ctrl
 xant   rfp   rfn   0     antenna
 
+*---- ib1 in both phases -------------------------------------------------------
+* A second reference at VC1 of 0.52 V drives the rectifier's W=4 L=1 input
+* diode through an ammeter; hyst goes high at 70 us.
+vc1b   srcb  0     pwl(0 0 20u 0.52)
+rc1b   srcb  vc1b  100
+vhys   hsrc  0     pwl(0 0 70u 0 70.02u 0.52)
+rhys   hsrc  hyst  100k
+xrefb  vc1b  0 th0 th1 th2 hyst vrefb vsenseb ibiasb ib1b   guro_ref
+vib1   ib1b  ib1d  0
+xib1   ib1d  ib1d  0     0     sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .control
 set num_threads=1
-tran 100n 60u uic
+tran 100n 120u uic
 let ic1 = -i(vc1)
 let icomp = i(vcomp)
 meas tran ic1_avg   avg ic1   from=40u to=60u
@@ -45,5 +56,11 @@ let icomp_na = icomp_avg * 1e9
 echo "ic1_na = $&ic1_na"
 echo "icomp_na = $&icomp_na"
 echo "phase_v = $&phase_end"
+meas tran ib1_p1 avg i(vib1) from=50u to=70u
+meas tran ib1_p2 avg i(vib1) from=100u to=120u
+let ib1_phase1_na = ib1_p1 * 1e9
+let ib1_phase2_na = ib1_p2 * 1e9
+echo "ib1_phase1_na = $&ib1_phase1_na"
+echo "ib1_phase2_na = $&ib1_phase2_na"
 .endc
 .end

@@ -27,7 +27,7 @@ vth2   a2    0     {tb2 * 1.2}
 rth2   a2    th2   1k
 xref   vc1 0 th0 th1 th2 phase vref vsense ibias ib1   guro_ref
 xcomp  vc1 0 vsense vref ibias phase                   guro_comp
-xload  ib1 ib1 0 0    sky130_fd_pr__nfet_01v8_lvt  w=1    l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload  ib1 ib1 0 0    sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire  phase 0 20f
 xinvp  pout phase vc1 vc1  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn  pout phase 0   0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -66,6 +66,13 @@ append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
 append control "reset\ntran 100n 670u uic\n"
 append control "wrdata $dir/trim_final.txt v(vc1) v(phase)\n"
 
+# the default code on the same slow ramp, for the untrimmed spread
+append control "alterparam tb0=[expr {$defaultCode & 1}]\n"
+append control "alterparam tb1=[expr {($defaultCode >> 1) & 1}]\n"
+append control "alterparam tb2=[expr {($defaultCode >> 2) & 1}]\n"
+append control "reset\ntran 100n 670u uic\n"
+append control "wrdata $dir/trim_default.txt v(vc1) v(phase)\n"
+
 # 5 mV/us ramp after a hold at 0.45 V gives the divider lag
 set lagRamp "pwl(0 0 20u 0.45 60u 0.45 90u 0.60)"
 append control ".endc\n.end\n"
@@ -97,7 +104,7 @@ set lag [trim::lag $lagColumns $ratio 0.55]
 
 #---- figures ------------------------------------------------------------------
 puts "default_code = $defaultCode"
-spice::print vh_untrimmed_v [dict get $vhs $defaultCode]
+spice::print vh_untrimmed_v [trim::crossing [spice::table $dir/trim_default.txt 2] rise]
 spice::print code $code
 spice::print vh_v $vh
 spice::print vl_v $vl
