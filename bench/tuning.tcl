@@ -7,24 +7,9 @@ set band_low  2.40e9
 set band_high 2.48e9
 set centre    2.44e9
 
-#---- Phase-1 operating point --------------------------------------------------
-# VC1 at VH and VRECT at its operating point, each through 10 Ohm. The
-# comparator holds phase low at this VC1; the nodeset only helps the solver.
-set operating_point [join {
-    "vc1s  vc1h  0  dc 0.60"
-    "rc1s  vc1h  vc1  10"
-    "vrs   vrh   0  dc 1.2"
-    "rrs   vrh   vrect  10"
-    "vths  thl   0  dc 0"
-    "rth0  thl   th0  1k"
-    "rth1  thl   th1  1k"
-    "rth2  thl   th2  1k"
-    ".nodeset v(xdut.phase)=0"
-} \n]
-
 #---- sweep --------------------------------------------------------------------
 if {[catch {
-    set sweep [tank::sweep $operating_point tuning_codes]
+    set sweep [tank::sweep [tank::phase1] tuning_codes]
     set resonances {}
     dict for {code columns} $sweep {
         lassign $columns freqs mags

@@ -156,6 +156,27 @@ proc tank::best_code {freq resonances} {
     return $best
 }
 
+#---- Phase-1 operating point --------------------------------------------------
+# VC1 at VH and VRECT at its operating point, each through 10 Ohm, VAUX at
+# the strap level of a trim 1, and the threshold trim at code 0. The
+# comparator holds phase low at this VC1, and the nodeset only helps the
+# solver.
+proc tank::phase1 {} {
+    return [join {
+        "vc1s  vc1h  0      dc 0.60"
+        "rc1s  vc1h  vc1    10"
+        "vrs   vrh   0      dc 1.2"
+        "rrs   vrh   vrect  10"
+        "vths  thl   0      dc 0"
+        "rth0  thl   th0    1k"
+        "rth1  thl   th1    1k"
+        "rth2  thl   th2    1k"
+        "vauxs vauxh 0      dc 1.2"
+        "rauxs vauxh vaux   10k"
+        ".nodeset v(xdut.phase)=0"
+    } \n]
+}
+
 #---- AC sweep of every code ---------------------------------------------------
 # Runs the antenna and the top level at each code in one deck. EXTRA holds
 # the bench's own lines: the operating point and anything else it needs.

@@ -1,0 +1,134 @@
+#-------------------------------------------------------------------------------
+# aux.tcl   VAUX from cold start, and its clamp
+#-------------------------------------------------------------------------------
+source [file join [file dirname [info script]] lib tank.tcl]
+
+set frequency 2.40e9
+set period    [expr {1.0 / $frequency}]
+
+# Unpowered main rectifier: VC1 and VRECT held at 0 V, threshold pins at 0
+set unpowered [join {
+    "vc1s  vc1h  0      dc 0"
+    "rc1s  vc1h  vc1    10"
+    "vrs   vrh   0      dc 0"
+    "rrs   vrh   vrect  10"
+    "vths  thl   0      dc 0"
+    "rth0  thl   th0    1k"
+    "rth1  thl   th1    1k"
+    "rth2  thl   th2    1k"
+} \n]
+
+#---- RF transient from 0 V ----------------------------------------------------
+# STRAPS lists, for t0 to t3, "vaux" or "vss": the level each pin is tied to
+# through 1 kOhm. Returns the time and VAUX columns.
+proc cold_start {name straps stop} {
+    global frequency period unpowered
+    set dir [spice::workdir]
+    set step [expr {$period / 40.0}]
+
+    set deck {}
+    lappend deck "* $name   cold start of VAUX at 2.40 GHz"
+    lappend deck [spice::preamble]
+    lappend deck ".param prf_dbm=-15 frf=$frequency rf_on=1 kick=0"
+    lappend deck "xant  rfp rfn 0 antenna"
+    lappend deck "xdut  rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 guro"
+    lappend deck $unpowered
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [lindex $straps $bit]
+        lappend deck "rt$bit  [expr {$level eq "vaux" ? "vaux" : "0"}] t$bit 1k"
+    }
+    lappend deck ".save v(vaux)"
+    lappend deck ".control"
+    lappend deck "tran $step $stop 0 $step uic"
+    lappend deck "wrdata [file join $dir $name.txt] v(vaux)"
+    lappend deck ".endc"
+    lappend deck ".end"
+
+    file delete -force [file join $dir $name.txt]
+    spice::run $name [join $deck \n]
+    return [spice::table [file join $dir $name.txt] 1]
+}
+
+# Mean of VAUX over the last 10 ns before the end, to leave out the ripple
+proc settled {table} {
+    lassign $table times values
+    set end [lindex $times end]
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $end - 10e-9} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "aux: no samples in the last 10 ns"
+    }
+    return [expr {$sum / $count}]
+}
+
+proc first_crossing {table level} {
+    lassign $table times values
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $previous_value < $level && $value >= $level} {
+            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return ""
+}
+
+#---- clamp --------------------------------------------------------------------
+# 10 uA into VAUX with no carrier
+proc clamp {} {
+    global unpowered
+    set deck {}
+    lappend deck "* aux_clamp   VAUX clamp at 10 uA"
+    lappend deck [spice::preamble]
+    lappend deck ".param prf_dbm=-15 frf=2.4e9 rf_on=0 kick=0"
+    lappend deck "xant  rfp rfn 0 antenna"
+    lappend deck "xdut  rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 guro"
+    lappend deck $unpowered
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend deck "rt$bit  0 t$bit 1k"
+    }
+    lappend deck "iclamp  0 vaux dc 10u"
+    lappend deck ".control"
+    lappend deck "op"
+    lappend deck "echo \"vaux_clamp = \$&v(vaux)\""
+    lappend deck ".endc"
+    lappend deck ".end"
+    set log [spice::run aux_clamp [join $deck \n]]
+    return [spice::figure [spice::figures $log] vaux_clamp]
+}
+
+#---- runs ---------------------------------------------------------------------
+if {[catch {
+    set resonances [tank::resonances [tank::phase1] aux_codes]
+    set code [tank::best_code $frequency $resonances]
+    set straps {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend straps [expr {(($code >> $bit) & 1) ? "vaux" : "vss"}]
+    }
+
+    set clamp_v [clamp]
+    set code0 [cold_start aux_code0 {vss vss vss vss} 2e-6]
+    set strapped [cold_start aux_strapped $straps 3e-6]
+} message]} {
+    puts stderr "aux: $message"
+    exit 1
+}
+
+#---- figures ------------------------------------------------------------------
+spice::print code_2400 $code %d
+spice::print vaux_code0_v [settled $code0] %.4f
+spice::print vaux_strapped_v [settled $strapped] %.4f
+set crossing [first_crossing $strapped 1.0]
+if {$crossing eq ""} {
+    puts "t_vaux_1v_us: VAUX stays below 1.0 V for the whole 3 us"
+} else {
+    spice::print t_vaux_1v_us [expr {$crossing * 1e6}] %.3f
+}
+spice::print vaux_clamp_v_10ua $clamp_v %.4f
