@@ -11,13 +11,20 @@ xcsp   s1p   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 xcsn   s1n   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 
 *---- stage 1, NMOS pair -------------------------------------------------------
-* Gates sit on the tank, whose two pins the antenna ties at DC, so the pair
-* has no differential gain below the RF band and cannot latch.
-* 8 uA a side from 0.6 V of gate bias
-xm1p   s1p   rfn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1p2  s1p   rfn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1n   s1n   rfp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1n2  s1n   rfp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Gates are coupled from the far tank pin and biased from vgn. The antenna
+* ties the pins at DC, so the pair has no differential gain below the RF
+* band and cannot latch through the tap.
+* 12 um a side carries 12 uA at 0.6 V of gate bias
+xm1p   s1p   g1p   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1p2  s1p   g1p   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n   s1n   g1n   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n2  s1n   g1n   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.16 pF against about 15 fF of gate keeps 90% of the pin swing
+xcg1p  rfn   g1p   sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
+xcg1n  rfp   g1n   sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
+* 200 kOhm keeps the bias corner below 10 MHz and settles vgn in ns
+xrg1p  g1p   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
+xrg1n  g1n   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
 
 *---- stage 1, PMOS pair -------------------------------------------------------
 * Each gate is coupled from the far tank pin and biased from its own drain,
@@ -38,9 +45,6 @@ xrfp   g2p   s1p   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
 xrfn   g2n   s1n   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
 
 *---- stage 1, gate bias of the NMOS pair ---------------------------------------
-* 200 kOhm from each pin costs 2.5 uS across the tank
-xrcp   rfp   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
-xrcn   rfn   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
 * replica: four 0.42/0.15 in series against 6/0.15 a side, about 1:58;
 * the same length as the pair, because the short devices carry halo
 xmrep  vgn   vgn   vrep1 vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -50,13 +54,12 @@ xmrep4 vrep3 vgn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.1
 xcgn0  vgn   vss   sky130_fd_pr__cap_mim_m3_1  w=6 l=6
 
 *---- bias from ib1 ------------------------------------------------------------
-* ib1 is present in Phase 2 only; it is turned round onto VMAX because the
-* pair's gate bias lies above VC1.
+* ib1 (about 20 nA) is present in Phase 2 only. It is turned round onto VMAX
+* and multiplied 32 times, because the pair's gate bias lies above VC1.
 xmb1   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb3   pb    pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb4   vgn   pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb5   vgn   pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb4   vgn   pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=32 l=4 ad=9.3 as=9.3 pd=64.58 ps=64.58
 
 *---- amplitude control --------------------------------------------------------
 * The detectors' gates are coupled from the pins and rest at VSS, so they

@@ -133,3 +133,97 @@ proc rf::power {} {
     }
     return -15
 }
+
+# A transient deck of the antenna and the whole top level, C1 inside it,
+# VRECT on C2 (1 nF, off chip) beside 1.8 MOhm, the trim pins through
+# 1 kOhm. SETTINGS is a dict: frf prf_dbm rf_on code threshold vc1_start
+# vrect_start vc1_drive tstop save control. vc1_drive, when given, is a
+# source expression that drives VC1 through 1 kOhm in place of the preset.
+proc rf::top_deck {settings} {
+    set defaults [dict create prf_dbm -15 rf_on 1 threshold 4 vc1_drive {} \
+                      vrect_start 1.2 save {} control {} step 10p]
+    set settings [dict merge $defaults $settings]
+    foreach key {frf code tstop} {
+        if {![dict exists $settings $key]} {
+            error "rf: top deck needs $key"
+        }
+    }
+    dict with settings {}
+
+    set lines {}
+    lappend lines "* GURO whole-circuit bench"
+    lappend lines [spice::preamble]
+    lappend lines ".param prf_dbm=$prf_dbm frf=$frf rf_on=$rf_on kick=0"
+    lappend lines "xant   rfp rfn 0 antenna"
+    lappend lines "xdut   rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 guro"
+    lappend lines "c2     vrect 0 1n"
+    lappend lines "rload  vrect 0 1.8meg"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set value [expr {(($code >> $bit) & 1) ? 1.2 : 0}]
+        lappend lines "vt$bit    t${bit}s 0 $value"
+        lappend lines "rt$bit    t${bit}s t$bit 1k"
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set value [expr {(($threshold >> $bit) & 1) ? 1.2 : 0}]
+        lappend lines "vth$bit   th${bit}s 0 $value"
+        lappend lines "rth$bit   th${bit}s th$bit 1k"
+    }
+    lappend lines "rvaux  vaux 0 100meg"
+    if {$vc1_drive ne {}} {
+        lappend lines "vc1    vc1s 0 $vc1_drive"
+        lappend lines "rc1    vc1s vc1 1k"
+        lappend lines ".ic v(vrect)=$vrect_start"
+    } else {
+        if {![dict exists $settings vc1_start]} {
+            error "rf: top deck needs vc1_start or vc1_drive"
+        }
+        # The level-shifter latch and the decision are set to Phase 1, since
+        # an operating point can leave a latch metastable.
+        lappend lines ".ic v(vc1)=$vc1_start v(vrect)=$vrect_start v(xdut.phase)=0"
+        lappend lines ".ic v(xdut.xctrl.q)=0 v(xdut.xctrl.qb)=$vrect_start"
+    }
+    lappend lines ".save v(vc1) v(vrect) v(rfp) v(rfn) v(xdut.phase) $save"
+    lappend lines ".control"
+    lappend lines "tran $step $tstop 0 $step"
+    lappend lines $control
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# VH of the whole circuit at this corner and threshold code: VC1 ramped
+# slowly without a carrier until the comparator asserts the phase.
+proc rf::threshold {name code threshold} {
+    set dir [spice::workdir]
+    set ramp "pwl(0 0.50 150u 0.70)"
+    set control [join [list \
+        "let vdecision = v(xdut.phase) - 0.5 * v(vc1)" \
+        "wrdata [file join $dir ${name}_vc1.txt] v(vc1)" \
+        "wrdata [file join $dir ${name}_phase.txt] vdecision"] \n]
+    set deck [rf::top_deck [dict create frf 2.44e9 rf_on 0 code $code \
+                 threshold $threshold vc1_drive $ramp tstop 150u step 5n \
+                 control $control]]
+    spice::run $name $deck
+    set time [rf::crossing [file join $dir ${name}_phase.txt] 0.0 rise]
+    return [rf::value_at [file join $dir ${name}_vc1.txt] $time]
+}
+
+# Value of a wrdata vector at TIME, interpolated.
+proc rf::value_at {file time} {
+    lassign [spice::table $file 1] times values
+    set previous {}
+    foreach t $times value $values {
+        if {$t >= $time} {
+            if {$previous eq {}} {
+                return $value
+            }
+            lassign $previous t0 v0
+            if {$t == $t0} {
+                return $value
+            }
+            return [expr {$v0 + ($value - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous [list $t $value]
+    }
+    error "rf: $file ends before $time s"
+}

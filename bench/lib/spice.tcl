@@ -39,6 +39,8 @@ proc spice::run {name text {must {}}} {
     set dir [spice::workdir]
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
+    # one thread a run: the benches run side by side
+    regsub -all -line {^\.control$} $text ".control\nset num_threads=1" text
     set handle [open $deck w]
     puts $handle $text
     close $handle

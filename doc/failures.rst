@@ -1,0 +1,160 @@
+GURO design failures
+====================
+
+Each design failure met during the design is listed with its cause, its
+fix and the run that showed it. Runs are ``signoff sim signoff/guro.toml
+BENCH --corner CORNER`` on the schematic unless another command is named.
+A row that is still missed keeps its numbered attempts here.
+
+1. Rectifier, guro_rect
+-----------------------
+
+1.1 Pair current off by four from a short replica
+   The first replica of the stage-1 NMOS used L = 0.5 um against the pair's
+   0.15 um. The short devices carry halo implants, so the replica's ratio
+   came out near 1:4.5 instead of 1:45 and the pair idled at 3.7 uA. The
+   tank decayed (``oscillation``, tt). Fix: the replica is a series stack of
+   devices of the pair's own length.
+
+1.2 Pair gates on the tank common mode settled in hundreds of ns
+   The NMOS gates first sat directly on RFP/RFN, with the tank's common
+   mode biased through 200 kOhm. The amplitude control then moved the
+   pair's bias through the whole tank capacitance, about 60 ns a time
+   constant, and the Phase-2 current was still falling after 1.5 us
+   (``phase2``, tt). Fix: each NMOS gate is coupled from the far pin by
+   its own MIM and biased through 200 kOhm from ``vgn``, and the bank
+   holds the tank at VSS through 180 kOhm.
+
+1.3 Phase-2 draw far above 6 uA (row ``phase2_draw``, still missed)
+   Under the carrier the pair's gates swing by about 0.5 V a side around
+   their bias, so its average current grows far past its idle current, and
+   stage 2 passes all the charge that the carrier allows from C1 to VRECT.
+
+   - Attempt 1: source followers hold the tank peak and a bias-level
+     replica; a 4 um device between them drains ``vgn``. Its drive reached
+     only 0.29 V at 0.9 V differential swing, so nothing was drained and
+     the pair ran at 70 uA without carrier (``oscillation``, tt).
+   - Attempt 2: a capacitively coupled doubler with diode-connected LVT
+     devices. At nanoamps the diodes charge their 34 fF in microseconds,
+     so the doubler output stayed at 0 V (``oscillation``, tt).
+   - Attempt 3: detectors whose gates are coupled from the pins and rest at
+     VSS, 20 um wide, draining ``vgn`` directly. About 60 nA of average
+     detector current against a 200 nA replica current moved ``vgn`` by
+     40 mV (hand run of ``phase2`` at 2.45 GHz).
+   - Attempt 4: the detector current mirrored ten times onto ``vgn``.
+     ``phase2`` at tt printed a draw of 50.9, 54.4 and 59.3 uA at 2.40 GHz,
+     2.48 GHz and the worst frequency, with 9.6, 5.5 and -3.9 uA into C2.
+
+2. Whole circuit
+----------------
+
+2.1 Phase 2 from the operating point
+   With C1 preset by ``.ic``, the operating point left the level shifter's
+   latch at its Phase-2 state, so S1 was closed at 0 s (``whole``, tt).
+   Fix: the decision and the latch are preset to Phase 1 with the C1
+   preset.
+
+2.2 VH read 4 mV high from a fast search ramp
+   The divider lags by about 0.65 us, so a 6.25 mV/us search ramp read VH
+   about 4 mV high and the preset 2 mV below it was already above the true
+   threshold (``whole``, tt, entry at 0.02 us). Fix: the search ramp is
+   1.33 mV/us.
+
+3. Reference and comparator, guro_ref and guro_comp
+---------------------------------------------------
+
+3.1 Early decision at low VC1
+   Below about 0.34 V, ``phase`` followed VC1 because vref lagged vsense
+   (hand ramp of guro_ref and guro_comp, tt). A five times stronger vref
+   pull-up (L from 20 to 4 um) moved vref's take-over down to about 0.33 V.
+   With the real guro_ctrl loading ``phase``, ``startup`` at tt still shows
+   the first decision at a VC1 near 10 mV (rows ``first_close`` and
+   ``first_close_slow``, still missed).
+
+3.2 Start-up returns at high VC1 (row ``hysteresis``, still missed)
+   The vref start-up pull-up has its gate on a node that moves with VC1.
+   Near 0.72 V it overpowers its sink, vref jumps and the decision glitches,
+   which corrupts VL in ``trim`` (hyst_mv from -174 to 150 mV over 20
+   samples at tt). The hysteresis segment is also about twice too large
+   (VL near 0.45 V in the search ramp). Not fixed.
+
+3.3 Comparator with almost no gain
+   The first input pair was not saturated (tail at 0.31 V, loads at
+   0.255 V). A narrower pair (2/4) and wider loads (4/1) fixed it, and VH
+   then landed near 0.60 V (``trim``, tt).
+
+3.4 Core current without a defining element (rows ``reference_startup``,
+   ``vh_trimmed`` at ss_cold, ``hysteresis``, still missed)
+   The core's mirrored branches share one gate voltage in weak inversion
+   and no element sets their current, so it is set by second-order effects.
+   It drifts with VC1 (``startup``, tt: settled within 5% only at 0.565 V),
+   and at ss_cold it never starts, so ``trim`` cannot run there.
+
+   - Attempt 1: a third branch with a diode and a long triode device sets
+     the current. It starts only at 0.58 V (tt) and 0.68 V (ss_cold), and
+     its current grows from 12 to 29 nA between 0.6 and 0.7 V (hand runs).
+   - Attempt 2: long devices and a start-up that only pushes current into
+     the diode node. The loop has no gain to build on the kick and the core
+     never starts (hand run, tt).
+   - Attempt 3: a start-up latched off by an inverter on a charged node.
+     It starts at 0.35 V (tt) and 0.45 V (ss_cold) and no longer
+     re-triggers, but the core settles near 1 nA (hand runs).
+   - Attempt 4: an Oguey-type self-cascode core. Its current is defined
+     but moves from 12.9 to 40.5 nA between 0.5 and 0.8 V at tt, and a
+     second stable state near 0.3 nA holds the start-up kick up to 0.7 V
+     (hand runs). None of the four attempts was kept.
+
+3.5 Stage-1 bias current too low
+   ``ib1`` reaches 17.9 nA in Phase 2 at 0.52 V (``control``, tt) against
+   the 100 nA first planned. guro_rect's own mirror now multiplies ``ib1``
+   by 32 onto its replica, which holds the stage-1 pair near 38 uA idle at
+   tt (``oscillation``).
+
+4. Switches, guro_ctrl
+----------------------
+
+4.1 Negative S3-to-S2 gap
+   The interlock tripped at mid-rail, but S3 is only off within 0.1 V of
+   VRECT, so the gap was -0.64, -0.97 and -0.84 ns at tt, ss_cold and
+   ff_hot (``switches``). Fix: a slow stage on g3 (an L = 4 um inverter and
+   a 34 fF MIM); the gap is now 9 to 17 ns.
+
+4.2 Power-up in Phase 2 at ss_cold
+   The 1 um VC1-side selector device charged the VMAX reservoir too slowly
+   (``switches``, ss_cold, ``powerup_phase1`` = 0). Fix: 4 um.
+
+4.3 Slow Phase-2 entry at ss_cold
+   ``inb`` fell slowly and the reset branch fought the set mirror, 224 ns
+   at ss_cold (``switches``). Fix: a 4 um inverter NMOS, a stacked 2 x 8 um
+   set NMOS and a mirror gain of 3; now 174 ns.
+
+4.4 Phase-1 loss from VRECT at ff_hot
+   LVT PMOS leakage at L = 1 um, tripled by the mirror, took 20.85 nA
+   from VRECT (``switches``, ff_hot). Fix: L = 2 um static PMOS, a stacked
+   set NMOS and a regular-threshold shunt; now 15.5 nA.
+
+4.5 S2-to-S3 gap of 0.2 ns at VRECT of 1.95 V
+   The interlock trip point sat low because of its weak L = 2 um PMOS
+   (hand run, ss_cold). Fix: a delay stage on g2; now 3.2 ns.
+
+4.6 Phase-1 entry over 3 us at VC1 of 0.45 V, ss_cold
+   Fix: the VC1-domain inverter's PMOS widened to 1 um (``switches``).
+
+4.7 VRECT clamp at the crossings (outside CI, still open)
+   The clamp races a four-device and a five-device stack through mirrors.
+   Hand runs at the crossings gave 1.987 V at 10 uA at ss hot, a knee at
+   1.28 V at ff cold, and at fs the clamp is on at 1.2 V and draws about
+   200 uA. The knee moves by about 5.9 mV/K and by about 0.15 V with
+   process, and the three CI corners pair the two so that they cancel.
+
+   - Attempt 1: passive stacks (MOS, HVT, thick oxide, diodes). The best
+     ratio of current at 1.95 V (ss_cold) to current at 1.2 V (ff_hot) was
+     51, against 500 needed.
+   - Attempt 2: the comparator as kept, 1.57, 1.58 and 1.69 V at the CI
+     corners, failing at the crossings as above.
+   - Attempt 3: an extra common PMOS diode and a narrower wide stack
+     spread the knee from 1.26 to 2.18 V.
+   - Attempt 4: all-NMOS stacks or regular-threshold PMOS fix fs, but
+     ss_cold then leaks 0.36 to 19 uA at 1.2 V, or the knee moves to 1.96
+     to 2.59 V.
+   - Attempt 5: a doubled comparison offset made the knee non-monotonic.
