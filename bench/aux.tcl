@@ -20,7 +20,9 @@ set unpowered [join {
 
 #---- RF transient from 0 V ----------------------------------------------------
 # STRAPS lists, for t0 to t3, "vaux" or "vss": the level each pin is tied to
-# through 1 kOhm. Returns the time and VAUX columns.
+# through 1 kOhm. Returns the time and VAUX columns. reltol is 1e-5 because
+# at the default the integration error alone lifts VAUX about five times
+# faster than a converged run (reltol 1e-6) does.
 proc cold_start {name straps stop} {
     global frequency period unpowered
     set dir [spice::workdir]
@@ -37,6 +39,7 @@ proc cold_start {name straps stop} {
         set level [lindex $straps $bit]
         lappend deck "rt$bit  [expr {$level eq "vaux" ? "vaux" : "0"}] t$bit 1k"
     }
+    lappend deck ".options reltol=1e-5"
     lappend deck ".save v(vaux)"
     lappend deck ".control"
     lappend deck "tran $step $stop 0 $step uic"
@@ -47,37 +50,6 @@ proc cold_start {name straps stop} {
     file delete -force [file join $dir $name.txt]
     spice::run $name [join $deck \n]
     return [spice::table [file join $dir $name.txt] 1]
-}
-
-# Mean of VAUX over the last 10 ns before the end, to leave out the ripple
-proc settled {table} {
-    lassign $table times values
-    set end [lindex $times end]
-    set sum 0.0
-    set count 0
-    foreach time $times value $values {
-        if {$time >= $end - 10e-9} {
-            set sum [expr {$sum + $value}]
-            incr count
-        }
-    }
-    if {$count == 0} {
-        error "aux: no samples in the last 10 ns"
-    }
-    return [expr {$sum / $count}]
-}
-
-proc first_crossing {table level} {
-    lassign $table times values
-    set previous_time ""
-    foreach time $times value $values {
-        if {$previous_time ne "" && $previous_value < $level && $value >= $level} {
-            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return ""
 }
 
 #---- clamp --------------------------------------------------------------------
@@ -123,9 +95,9 @@ if {[catch {
 
 #---- figures ------------------------------------------------------------------
 spice::print code_2400 $code %d
-spice::print vaux_code0_v [settled $code0] %.4f
-spice::print vaux_strapped_v [settled $strapped] %.4f
-set crossing [first_crossing $strapped 1.0]
+spice::print vaux_code0_v [tank::settled $code0 10e-9] %.4f
+spice::print vaux_strapped_v [tank::settled $strapped 10e-9] %.4f
+set crossing [tank::rising_crossing $strapped 1.0]
 if {$crossing eq ""} {
     puts "t_vaux_1v_us: VAUX stays below 1.0 V for the whole 3 us"
 } else {

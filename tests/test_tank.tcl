@@ -52,3 +52,26 @@ same  tank_best_tie          {tank::best_code 2.44e9 {2.46e9 2.45e9 2.43e9}} 1
 same  tank_best_above        {tank::best_code 2.60e9 {2.59e9 2.57e9}} 0
 fails tank_best_word         {tank::best_code 2.44e9 {2.45e9 x}} *holds*
 fails tank_best_empty        {tank::best_code 2.44e9 {}} *needs*
+
+#---- waveforms ----------------------------------------------------------------
+# ramp of 0.5 V/us from 0 to 3 us with a 20 mV ripple: mean of the last 1 us
+# is 1.25 V, and 1.0 V is first passed at 2 us
+proc ramp {} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set time [expr {$i * 1e-8}]
+        lappend times $time
+        lappend values [expr {0.5e6 * $time + 0.02 * (($i % 2) ? 1 : -1)}]
+    }
+    return [list $times $values]
+}
+near  tank_settled_ramp      {tank::settled [ramp] 1e-6} 1.25 2e-3
+near  tank_crossing_ramp     {tank::rising_crossing [ramp] 1.0} 2.0e-6 0.02
+same  tank_crossing_never    {tank::rising_crossing [ramp] 2.0} {}
+# falling through the level does not count: only the second, rising pass
+near  tank_crossing_falling  {tank::rising_crossing {{0 1e-6 2e-6 3e-6} {1.5 0.5 0.5 1.5}} 1.0} 2.5e-6 1e-9
+fails tank_settled_short     {tank::settled {{0 1e-9} {1 1}} 1e-6} *shorter*
+fails tank_settled_garbled   {tank::settled {{0 1e-9 2e-9} {1 x 1}} 1e-9} *holds*
+fails tank_crossing_columns  {tank::rising_crossing {{0 1e-9 2e-9}} 1.0} "*times and values*"
+fails tank_crossing_lengths  {tank::rising_crossing {{0 1e-9 2e-9} {1 2}} 1.0} *against*

@@ -231,3 +231,51 @@ proc tank::resonances {extra {name tank_codes}} {
     }
     return $result
 }
+
+#---- waveforms ----------------------------------------------------------------
+# TABLE is {times values}, as spice::table returns it for one vector.
+proc tank::waveform {table} {
+    if {[llength $table] != 2} {
+        error "tank: a waveform needs times and values, got [llength $table] columns"
+    }
+    lassign $table times values
+    tank::numbers times $times 2
+    tank::numbers values $values 2
+    if {[llength $times] != [llength $values]} {
+        error "tank: [llength $times] times against [llength $values] values"
+    }
+    return $table
+}
+
+# Mean over the last WINDOW seconds, which leaves out the RF ripple
+proc tank::settled {table window} {
+    lassign [tank::waveform $table] times values
+    set end [lindex $times end]
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $end - $window} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count < 2 || [lindex $times 0] > $end - $window} {
+        error "tank: the waveform is shorter than the $window s window"
+    }
+    return [expr {$sum / $count}]
+}
+
+# First time the waveform rises through LEVEL, or "" when it never does
+proc tank::rising_crossing {table level} {
+    lassign [tank::waveform $table] times values
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after  [lindex $values $i]
+        if {$before < $level && $after >= $level} {
+            set start [lindex $times [expr {$i - 1}]]
+            set stop  [lindex $times $i]
+            return [expr {$start + ($level - $before) * ($stop - $start) / ($after - $before)}]
+        }
+    }
+    return ""
+}
