@@ -45,3 +45,48 @@ set code [tank::best_code $centre $resonances]
 lassign [dict get $sweep $code] freqs mags taps
 set top [lsearch -exact -real $mags [tcl::mathfunc::max {*}$mags]]
 spice::print tap_ratio [expr {[lindex $mags $top] / [lindex $taps $top]}] %.3f
+
+#---- bank off under a large swing ---------------------------------------------
+# Code 0 driven at 2.59 GHz, 1 V and 50 mV peak differential, through 10 Ohm
+# a side. The loss of the bank at 1 V must stay near its small-signal value,
+# which shows that a gate at 0 V keeps every switch off.
+proc bank_loss {amplitude} {
+    set name bank_off_[string map {. p} $amplitude]
+    set deck {}
+    lappend deck "* $name   bank at code 0 under a large swing"
+    lappend deck ".include [spice::env SIGNOFF_HEADER]"
+    lappend deck ".include [spice::env SIGNOFF_NETLIST]"
+    lappend deck "vp    sp    mid   sin(0 [expr {$amplitude / 2.0}] 2.59e9)"
+    lappend deck "vn    mid   sn    sin(0 [expr {$amplitude / 2.0}] 2.59e9)"
+    lappend deck "vm    mid   0     0"
+    lappend deck "rsp   sp    rfp   10"
+    lappend deck "rsn   sn    rfn   10"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend deck "rt$bit   0     t$bit    1k"
+    }
+    lappend deck "xbank rfp rfn t0 t1 t2 t3 0 guro_tune"
+    lappend deck ".options reltol=1e-5"
+    lappend deck ".save v(rfp) v(rfn) i(vp) i(vn)"
+    lappend deck ".control"
+    lappend deck "tran 4p 200n 0 4p"
+    lappend deck "let power = -(v(rfp) * i(vp) - v(rfn) * i(vn))"
+    lappend deck "let vdiff = v(rfp) - v(rfn)"
+    lappend deck "meas tran pbank avg power from=100n to=200n"
+    lappend deck "meas tran vpeak max vdiff from=100n to=200n"
+    lappend deck "let gbank = 2 * pbank / (vpeak * vpeak)"
+    lappend deck "echo \"gbank = \$&gbank\""
+    lappend deck ".endc"
+    lappend deck ".end"
+    set log [spice::run $name [join $deck \n] {pbank vpeak}]
+    return [spice::figure [spice::figures $log] gbank]
+}
+
+if {[catch {
+    set loss_small [bank_loss 0.05]
+    set loss_large [bank_loss 1.0]
+} message]} {
+    puts stderr "tuning: $message"
+    exit 1
+}
+spice::print g_off_small_us [expr {$loss_small * 1e6}] %.2f
+spice::print g_off_1v_us [expr {$loss_large * 1e6}] %.2f
