@@ -11,23 +11,8 @@ set band_high 2.48e9
 set threshold 4
 set tstop     8e-6
 
-set operating_point [join {
-    "vc1s  vc1h  0  dc 0.60"
-    "rc1s  vc1h  vc1  10"
-    "vrs   vrh   0  dc 1.2"
-    "rrs   vrh   vrect  10"
-    "vths  thl   0  dc 0"
-    "rth0  thl   th0  1k"
-    "rth1  thl   th1  1k"
-    "rth2  thl   th2  1k"
-    ".nodeset v(xdut.phase)=0"
-} \n]
-
 if {[catch {
-    set resonances [tank::resonances $operating_point cycle_codes]
-    set worst [tank::worst_frequency $resonances $band_low $band_high]
-    set code  [tank::best_code $worst $resonances]
-    set vh    [rf::threshold cycle_vh $code $threshold]
+    dict with [rf::plan cycle $threshold $band_low $band_high] {}
 
     #---- one cycle from VH less 2 mV ------------------------------------------
     # The decision is read as phase against half of VC1, its own supply.

@@ -12,21 +12,9 @@ set tstop     1.5e-6
 set cycles    400
 set load_ua   [expr {1.2 / 1.8e6 * 1e6}]
 
-#---- tank at this corner ------------------------------------------------------
-set operating_point [join {
-    "vc1s  vc1h  0  dc 0.60"
-    "rc1s  vc1h  vc1  10"
-    "vrs   vrh   0  dc 1.2"
-    "rrs   vrh   vrect  10"
-    "vths  thl   0  dc 0"
-    "rth0  thl   th0  1k"
-    "rth1  thl   th1  1k"
-    "rth2  thl   th2  1k"
-    ".nodeset v(xdut.phase)=0"
-} \n]
 
 if {[catch {
-    set resonances [tank::resonances $operating_point phase2_codes]
+    set resonances [tank::resonances [tank::phase1] phase2_codes]
     set worst [tank::worst_frequency $resonances $band_low $band_high]
 
     #---- Phase 2 at each frequency ----------------------------------------------

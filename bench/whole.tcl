@@ -11,25 +11,8 @@ set band_high 2.48e9
 set threshold 4
 set tstop     2.0e-6
 
-set operating_point [join {
-    "vc1s  vc1h  0  dc 0.60"
-    "rc1s  vc1h  vc1  10"
-    "vrs   vrh   0  dc 1.2"
-    "rrs   vrh   vrect  10"
-    "vths  thl   0  dc 0"
-    "rth0  thl   th0  1k"
-    "rth1  thl   th1  1k"
-    "rth2  thl   th2  1k"
-    ".nodeset v(xdut.phase)=0"
-} \n]
-
 if {[catch {
-    set resonances [tank::resonances $operating_point whole_codes]
-    set worst [tank::worst_frequency $resonances $band_low $band_high]
-    set code  [tank::best_code $worst $resonances]
-
-    #---- VH of this circuit -----------------------------------------------------
-    set vh [rf::threshold whole_vh $code $threshold]
+    dict with [rf::plan whole $threshold $band_low $band_high] {}
 
     #---- entry from VH less 2 mV ----------------------------------------------
     # Phase 2 starts when S1's gate has fallen to 0.12 V and the swing is at

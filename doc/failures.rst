@@ -158,3 +158,11 @@ A row that is still missed keeps its numbered attempts here.
      ss_cold then leaks 0.36 to 19 uA at 1.2 V, or the knee moves to 1.96
      to 2.59 V.
    - Attempt 5: a doubled comparison offset made the knee non-monotonic.
+
+2.3 Immediate decision under the carrier (row ``phase2_entry``, open)
+   With VC1 preset 2 mV below the VH that the no-carrier ramp finds, S1
+   closes 28 ns after the start at tt (``whole``), less than the switch
+   block's own 54 ns delay. The decision therefore comes at once, and the
+   threshold under the carrier lies more than 2 mV below the ramp's VH.
+   At ff_hot S1 does not close within 2 us. Not fixed; it follows the
+   reference and comparator (section 3).

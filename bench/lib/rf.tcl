@@ -72,6 +72,22 @@ proc rf::worst {values bound} {
 }
 
 #---- block-bench decks --------------------------------------------------------
+# Trim pins driven through 1 kOhm: a 1 is 1.2 V, a 0 is VSS.
+proc rf::trim_pins {code threshold} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set value [expr {(($code >> $bit) & 1) ? 1.2 : 0}]
+        lappend lines "vt$bit    t${bit}s 0 $value"
+        lappend lines "rt$bit    t${bit}s t$bit 1k"
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set value [expr {(($threshold >> $bit) & 1) ? 1.2 : 0}]
+        lappend lines "vth$bit   th${bit}s 0 $value"
+        lappend lines "rth$bit   th${bit}s th$bit 1k"
+    }
+    return [join $lines \n]
+}
+
 # A transient deck of the antenna and guro_core with VC1 and VRECT held
 # through 1 Ohm, the phase driven through 100 kOhm and the trim pins through
 # 1 kOhm. SETTINGS is a dict: frf prf_dbm rf_on kick code threshold vc1
@@ -104,16 +120,7 @@ proc rf::deck {settings} {
     set level [expr {$phase ? $vc1 : 0}]
     lappend lines "vphase phases 0 $level"
     lappend lines "rphase phases phase 100k"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set value [expr {(($code >> $bit) & 1) ? 1.2 : 0}]
-        lappend lines "vt$bit    t${bit}s 0 $value"
-        lappend lines "rt$bit    t${bit}s t$bit 1k"
-    }
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set value [expr {(($threshold >> $bit) & 1) ? 1.2 : 0}]
-        lappend lines "vth$bit   th${bit}s 0 $value"
-        lappend lines "rth$bit   th${bit}s th$bit 1k"
-    }
+    lappend lines [rf::trim_pins $code $threshold]
     lappend lines "rvaux  vaux 0 100meg"
     lappend lines ".save i(vc1) i(vrect) v(rfp) v(rfn) $save"
     lappend lines ".control"
@@ -158,16 +165,7 @@ proc rf::top_deck {settings} {
     lappend lines "xdut   rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 guro"
     lappend lines "c2     vrect 0 1n"
     lappend lines "rload  vrect 0 1.8meg"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set value [expr {(($code >> $bit) & 1) ? 1.2 : 0}]
-        lappend lines "vt$bit    t${bit}s 0 $value"
-        lappend lines "rt$bit    t${bit}s t$bit 1k"
-    }
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set value [expr {(($threshold >> $bit) & 1) ? 1.2 : 0}]
-        lappend lines "vth$bit   th${bit}s 0 $value"
-        lappend lines "rth$bit   th${bit}s th$bit 1k"
-    }
+    lappend lines [rf::trim_pins $code $threshold]
     lappend lines "rvaux  vaux 0 100meg"
     if {$vc1_drive ne {}} {
         lappend lines "vc1    vc1s 0 $vc1_drive"
@@ -226,4 +224,14 @@ proc rf::value_at {file time} {
         set previous [list $t $value]
     }
     error "rf: $file ends before $time s"
+}
+
+# Worst in-band frequency of this corner's tank, its best code and the
+# circuit's own VH there, as a dict.
+proc rf::plan {name threshold low high} {
+    set resonances [tank::resonances [tank::phase1] ${name}_codes]
+    set worst [tank::worst_frequency $resonances $low $high]
+    set code  [tank::best_code $worst $resonances]
+    set vh    [rf::threshold ${name}_vh $code $threshold]
+    return [dict create worst $worst code $code vh $vh]
 }

@@ -47,31 +47,52 @@ The IP's pins are listed in the following table.
 ## 3. Results
 
 Every locked row of the specification is listed below with its limit. All
-figures are from the schematic (no layout is extracted yet), made by
-`signoff sim signoff/guro.toml BENCH --corner CORNER` on this commit, and
-rows at ss_cold and ff_hot that were not run by hand are left to the CI run
-(`make check`), whose table is in build/signoff/guro/spec/table.md. A row
-that is missed stands in `signoff/pending` with its reason.
+figures are from the schematic (no layout is extracted yet) and were made by
+the CI run (`bash .ci/run`, which calls `make check`) of the first cut in a
+fresh clone; the table that signoff writes is build/signoff/guro/spec/table.md.
+The only later change is the `oscillation_typical` row, which the planted
+fault now targets. A row that is missed stands in `signoff/pending` with its
+reason, and `doc/failures.rst` keeps the attempts.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `phase1_charge` | min 1.0 uA | 3.05 (earlier rectifier cut) | CI | CI |
-| `phase2_draw` | max 6.0 uA | 47.0 (missed) | CI | CI |
-| `phase2_output` | min 4.5 uA | -5.05 (missed) | CI | CI |
-| `oscillation` | min 0.3 V | 0.523 | 0.00 (missed) | 0.00 (missed) |
-| `tuning_gap` | max 12 MHz | 10.4 | 22.4 (missed) | 56.2 (missed) |
-| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.566 (nominal only) | not measured | CI |
-| `hysteresis` | 50 to 120 mV, 20 samples | -175.6 (missed) | not measured | CI |
-| `vh_untrimmed` | printed, 3 sigma | 0.566 (nominal) | not measured | CI |
-| `control_current` | max 200 nA, tt only | 36.4 |  |  |
-| `comparator_current` | max 100 nA, tt only | 8.66 |  |  |
-| `phase2_entry` | max 1.5 us | 0.028 (see pending) | CI | CI |
-| `cycle_gain` | min 0 mV, tt only | not measured (no return to Phase 1) |  |  |
-| `reference_startup` | max 0.50 V | 0.547 (missed) | CI | CI |
-| `model_holds` | min 1.2 V | no model yet | no model yet | no model yet |
-| `model_agreement` | max 15 % | no model yet | no model yet | no model yet |
-| `phase1_charge_m20dbm (stretch)` | min 0.2 uA | 0.27 (earlier rectifier cut) | CI | CI |
-| `cold_start (stretch)` | max 2 ms, model | no model yet |  |  |
+| `phase1_charge` | at least 1.0 uA | 4.06 | 0.56 (missed) | -0.83 (missed) |
+| `phase2_draw` | at most 6.0 uA | 46.6 (missed) | 12.8 (missed) | 112.9 (missed) |
+| `phase2_output` | at least 4.5 uA | -5.10 (missed) | -1.35 (missed) | -17.9 (missed) |
+| `oscillation` | at least 0.3 V | 0.523 | 5e-9 (missed) | 6e-10 (missed) |
+| `tuning_gap` | at most 12 MHz | 10.4 | 22.4 (missed) | 56.2 (missed) |
+| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.5725 to 0.607 | 18 of 20 not measured | 0.512 to 0.639, 5 of 20 not measured |
+| `hysteresis` | 50 to 120 mV, 20 samples | -171 to 150 (missed) | 18 of 20 not measured | -233 to 72 (missed) |
+| `vh_untrimmed (printed)` | 3 sigma | 0.512 to 0.603 (range) | not measured | 0.512 to 0.607 (range) |
+| `control_current` | at most 200 nA, tt only | 36.4 |  |  |
+| `comparator_current` | at most 100 nA, tt only | 8.66 |  |  |
+| `phase2_entry` | at most 1.5 us | 0.028 (not a valid entry, see pending) | not measured | not measured |
+| `cycle_gain` | at least 0 mV, tt only | not measured (no return to Phase 1) |  |  |
+| `reference_startup` | at most 0.50 V | 0.547 (missed) | 0.503 (missed) | 0.344 |
+| `model_holds` | at least 1.2 V | no model yet | no model yet | no model yet |
+| `model_agreement` | at most 15 % | no model yet | no model yet | no model yet |
+| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | 0.009 | -0.020 | -1.13 |
+| `cold_start (stretch)` | at most 2 ms, model | no model yet |  |  |
+
+The project adds rows of its own for the switch block, the auxiliary
+rectifier, the first decision and the stage-1 pair, listed in the following
+table from the same CI run.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `switches_bbm_s2_s1` | at least 0 ns | 7.67 | 9.69 | 6.38 |
+| `switches_bbm_s2_s3` | at least 0 ns | 5.99 | 7.28 | 5.12 |
+| `switches_bbm_s3_s2` | at least 0 ns | 12.6 | 17.2 | 9.17 |
+| `vrect_clamp` | at most 1.95 V | 1.568 | 1.575 | 1.691 |
+| `vrect_clamp_leakage` | at most 20 nA | 0.41 | 0.04 | 5.74 |
+| `vrect_loss_phase1` | at most 20 nA | 0.56 | 0.08 | 15.5 |
+| `switches_powerup` | 1 | 1 | 1 | 1 |
+| `first_close` | at least 0.56 V | 0.011 (missed) | 0.359 (missed) | 0.0001 (missed) |
+| `first_close_slow` | at least 0.56 V | 0.001 (missed) | 0.127 (missed) | 0.00003 (missed) |
+| `vaux_strapped` | at least 1.2 V | 0.006 (missed) | 0.018 (missed) | 0.012 (missed) |
+| `vaux_clamp` | at most 1.95 V | 1.772 | 1.928 | 1.548 |
+| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 3 of 5 missed |  |  |
+| `oscillation_typical` | at least 0.3 V, tt | 0.523 |  |  |
 
 Notes on the figures:
 
@@ -103,7 +124,7 @@ failure stands in `signoff/pending`. The locked limits in
 `signoff/guro.limits.toml` are a copy of the lock and are never edited here.
 
 The longest single run is the `cycle` bench (whole circuit, 8 us of RF at
-the typical corner, about 15 minutes of one core).
+the typical corner, about 19 minutes of one core in the CI run).
 
 GURO contains no synthesisable logic. The phase decision, the level shifters
 and the trim switches are transistor-level and run below 0.6 V, where the
