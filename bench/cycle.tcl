@@ -12,7 +12,8 @@ set threshold 4
 set tstop     8e-6
 
 if {[catch {
-    dict with [rf::plan cycle $threshold $band_low $band_high] {}
+    set plan [rf::plan cycle $threshold $band_low $band_high]
+    dict with plan {}
 
     #---- one cycle from VH less 2 mV ------------------------------------------
     # The decision is read as phase against half of VC1, its own supply.

@@ -12,7 +12,8 @@ set threshold 4
 set tstop     2.0e-6
 
 if {[catch {
-    dict with [rf::plan whole $threshold $band_low $band_high] {}
+    set plan [rf::plan whole $threshold $band_low $band_high]
+    dict with plan {}
 
     #---- entry from VH less 2 mV ----------------------------------------------
     # Phase 2 starts when S1's gate has fallen to 0.12 V and the swing is at
