@@ -1,13 +1,8 @@
 #-------------------------------------------------------------------------------
 # cycle.tcl   whole circuit over one Phase-2 to Phase-2 cycle
 #-------------------------------------------------------------------------------
-set here [file dirname [info script]]
-source [file join $here lib spice.tcl]
-source [file join $here lib rf.tcl]
-source [file join $here lib tank.tcl]
+source [file join [file dirname [info script]] lib band.tcl]
 
-set band_low  2.40e9
-set band_high 2.48e9
 set threshold 4
 set tstop     8e-6
 

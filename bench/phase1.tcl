@@ -1,13 +1,8 @@
 #-------------------------------------------------------------------------------
 # phase1.tcl   Phase-1 net charging of C1 at 0.60 V
 #-------------------------------------------------------------------------------
-set here [file dirname [info script]]
-source [file join $here lib spice.tcl]
-source [file join $here lib rf.tcl]
-source [file join $here lib tank.tcl]
+source [file join [file dirname [info script]] lib band.tcl]
 
-set band_low  2.40e9
-set band_high 2.48e9
 set tstop     1.2e-6
 set cycles    400
 

@@ -1,13 +1,8 @@
 #-------------------------------------------------------------------------------
 # phase2.tcl   Phase-2 draw from C1 and output into C2
 #-------------------------------------------------------------------------------
-set here [file dirname [info script]]
-source [file join $here lib spice.tcl]
-source [file join $here lib rf.tcl]
-source [file join $here lib tank.tcl]
+source [file join [file dirname [info script]] lib band.tcl]
 
-set band_low  2.40e9
-set band_high 2.48e9
 set tstop     1.5e-6
 set cycles    400
 set load_ua   [expr {1.2 / 1.8e6 * 1e6}]

@@ -45,6 +45,16 @@ A row that is still missed keeps its numbered attempts here.
      ``phase2`` at tt printed a draw of 50.9, 54.4 and 59.3 uA at 2.40 GHz,
      2.48 GHz and the worst frequency, with 9.6, 5.5 and -3.9 uA into C2.
 
+1.4 Oscillation lost at ss_cold and ff_hot (rows ``oscillation`` and
+   ``oscillation_mismatch``, still missed)
+   The pair's bias is ``ib1`` multiplied onto the replica, and ``ib1``
+   follows the reference core, which is not defined over the corners
+   (section 3.4). The pair idles at 3.7 uA at ss_cold and 180 uA at ff_hot,
+   and neither grows to 0.3 V (CI run). At tt, 3 of 5 mismatch samples
+   idle too low to grow within 200 ns. At 18 nA of ``ib1`` a mirror gain of
+   10 left the tank decaying and a gain of 20 reached only 0.14 V at
+   200 ns (``oscillation``, tt); a gain of 32 reaches 0.52 V.
+
 2. Whole circuit
 ----------------
 
@@ -59,6 +69,14 @@ A row that is still missed keeps its numbered attempts here.
    about 4 mV high and the preset 2 mV below it was already above the true
    threshold (``whole``, tt, entry at 0.02 us). Fix: the search ramp is
    1.33 mV/us.
+
+2.3 Immediate decision under the carrier (row ``phase2_entry``, open)
+   With VC1 preset 2 mV below the VH that the no-carrier ramp finds, S1
+   closes 28 ns after the start at tt (``whole``), less than the switch
+   block's own 54 ns delay. The decision therefore comes at once, and the
+   threshold under the carrier lies more than 2 mV below the ramp's VH.
+   At ff_hot S1 does not close within 2 us. Not fixed; it follows the
+   reference and comparator (section 3).
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------
@@ -110,37 +128,84 @@ A row that is still missed keeps its numbered attempts here.
    by 32 onto its replica, which holds the stage-1 pair near 38 uA idle at
    tt (``oscillation``).
 
-4. Switches, guro_ctrl
+4. Tuning bank and auxiliary rectifier, guro_tune and guro_aux
+---------------------------------------------------------------
+
+4.1 Singular operating point at the tank pins
+   Once the auxiliary rectifier replaced its stub, every path to RFP/RFN
+   was through MIM and the operating point was singular (``tuning``, tt).
+   Fix: 180 kOhm of res_high_po from each pin to VSS in the bank.
+
+4.2 Negative AC conductance of the bank's bias resistors
+   res_xhigh_po bias resistors gave -1.7 to -3.7 uS in AC (``tuning``).
+   Fix: res_high_po.
+
+4.3 Cold-start figures set by the integration error
+   At ngspice's default tolerance, integration error alone lifted VAUX
+   about five times too fast (0.057, 0.044, 0.0315, 0.010 and 0.0124 V at
+   1 us for a relative tolerance of 1e-3, 3e-4, 1e-4, 1e-5 and 1e-6, hand
+   runs of ``aux`` at tt). Fix: the ``aux`` transients run at 1e-5. The
+   other RF benches still run at the default and stand as an open item.
+
+4.4 VAUX does not start from the code-0 swing (row ``vaux_strapped``,
+   still missed)
+   A cross-coupled stage's gate drive is the differential swing itself,
+   so the auxiliary rectifier works only from about 0.85 V peak, while the
+   code-0 swing at 2.40 GHz is 0.07 to 0.4 V. VAUX stays below 0.02 V at
+   every corner (CI run).
+
+   - Attempt 1: eight stages of nfet_03v3_nvt gave 0.195 V after 3 us at
+     tt, but the loaded Q at code 15 fell from 90 to 31.
+   - Attempt 2: eight LVT stages gave 0.0295 V after 3 us at a tolerance
+     of 1e-5 (a plateau of 0.57 V at 8 us at the default tolerance).
+   - Attempt 3: the stage alone from an ideal source into 0.8 pF gave
+     0.029, 0.39, 1.20 and 1.62 V for 0.5, 0.7, 0.85 and 1.0 V peak
+     differential (hand runs, tt, 1 us).
+
+4.5 Tuning gap at ss_cold and ff_hot (row ``tuning_gap``, still missed)
+   The tank capacitance spreads wider than the bank's range, because the
+   MOS share does not fall with the MIM at the fast corner and the off
+   switches leak at 70 C (CI run: 22.4 MHz at ss_cold, 56.2 MHz at
+   ff_hot).
+
+   - Attempt 1: an LSB switch of 12 fingers stepped 24.7 MHz at ss_cold;
+     14 fingers brought the largest step to 22.8 MHz.
+   - Attempt 2: against an all-MIM rectifier stand-in the gap was 30.9 and
+     73.5 MHz, a tank spread of +12% and -11% against the planned 8%.
+   - Attempt 3: with the stand-in's shunt capacitance as plain capacitors
+     the gap was 11.8 MHz at ss_cold and 47.4 MHz at ff_hot.
+
+5. Switches, guro_ctrl
 ----------------------
 
-4.1 Negative S3-to-S2 gap
+5.1 Negative S3-to-S2 gap
    The interlock tripped at mid-rail, but S3 is only off within 0.1 V of
    VRECT, so the gap was -0.64, -0.97 and -0.84 ns at tt, ss_cold and
    ff_hot (``switches``). Fix: a slow stage on g3 (an L = 4 um inverter and
    a 34 fF MIM); the gap is now 9 to 17 ns.
 
-4.2 Power-up in Phase 2 at ss_cold
+5.2 Power-up in Phase 2 at ss_cold
    The 1 um VC1-side selector device charged the VMAX reservoir too slowly
    (``switches``, ss_cold, ``powerup_phase1`` = 0). Fix: 4 um.
 
-4.3 Slow Phase-2 entry at ss_cold
+5.3 Slow Phase-2 entry at ss_cold
    ``inb`` fell slowly and the reset branch fought the set mirror, 224 ns
    at ss_cold (``switches``). Fix: a 4 um inverter NMOS, a stacked 2 x 8 um
    set NMOS and a mirror gain of 3; now 174 ns.
 
-4.4 Phase-1 loss from VRECT at ff_hot
+5.4 Phase-1 loss from VRECT at ff_hot
    LVT PMOS leakage at L = 1 um, tripled by the mirror, took 20.85 nA
    from VRECT (``switches``, ff_hot). Fix: L = 2 um static PMOS, a stacked
    set NMOS and a regular-threshold shunt; now 15.5 nA.
 
-4.5 S2-to-S3 gap of 0.2 ns at VRECT of 1.95 V
+5.5 S2-to-S3 gap of 0.2 ns at VRECT of 1.95 V
    The interlock trip point sat low because of its weak L = 2 um PMOS
    (hand run, ss_cold). Fix: a delay stage on g2; now 3.2 ns.
 
-4.6 Phase-1 entry over 3 us at VC1 of 0.45 V, ss_cold
+5.6 Phase-1 entry over 3 us at VC1 of 0.45 V, ss_cold
    Fix: the VC1-domain inverter's PMOS widened to 1 um (``switches``).
 
-4.7 VRECT clamp at the crossings (outside CI, still open)
+5.7 VRECT clamp at the crossings (outside CI, still open)
    The clamp races a four-device and a five-device stack through mirrors.
    Hand runs at the crossings gave 1.987 V at 10 uA at ss hot, a knee at
    1.28 V at ff cold, and at fs the clamp is on at 1.2 V and draws about
@@ -158,11 +223,3 @@ A row that is still missed keeps its numbered attempts here.
      ss_cold then leaks 0.36 to 19 uA at 1.2 V, or the knee moves to 1.96
      to 2.59 V.
    - Attempt 5: a doubled comparison offset made the knee non-monotonic.
-
-2.3 Immediate decision under the carrier (row ``phase2_entry``, open)
-   With VC1 preset 2 mV below the VH that the no-carrier ramp finds, S1
-   closes 28 ns after the start at tt (``whole``), less than the switch
-   block's own 54 ns delay. The decision therefore comes at once, and the
-   threshold under the carrier lies more than 2 mV below the ramp's VH.
-   At ff_hot S1 does not close within 2 us. Not fixed; it follows the
-   reference and comparator (section 3).

@@ -14,7 +14,8 @@ xcsn   s1n   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 * Gates are coupled from the far tank pin and biased from vgn. The antenna
 * ties the pins at DC, so the pair has no differential gain below the RF
 * band and cannot latch through the tap.
-* 12 um a side carries 12 uA at 0.6 V of gate bias
+* 6 um a side: about 19 uA a side idle at tt from the 1:58 replica, the
+* least that grows 10 mV to 0.3 V within 200 ns against the tank's loss
 xm1p   s1p   g1p   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm1p2  s1p   g1p   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm1n   s1n   g1n   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -29,7 +30,8 @@ xrg1n  g1n   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
 *---- stage 1, PMOS pair -------------------------------------------------------
 * Each gate is coupled from the far tank pin and biased from its own drain,
 * so the PMOS supplies what the NMOS takes with s1p/s1n near 0.25 V.
-* 20 um carries 8 uA at 0.3 V source-gate
+* 20 um a side keeps the source-gate drop near 0.3 V at the idle current,
+* which leaves the NMOS in saturation at VC1 of 0.52 V
 xm2p   s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2p2  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2p3  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -70,8 +72,10 @@ xcdp   rfp   dp    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
 xcdn   rfn   dn    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
 xrdp   dp    vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
 xrdn   dn    vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+* 5 um: near 100 nA average at 0.5 V a pin, ten times the replica's share
 xmdp   dd    dp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmdn   dd    dn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1:10 mirror onto vgn, long enough to match at nanoamps
 xmdm   dd    dd    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdo   dq    dd    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdq   dq    dq    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -48,11 +48,10 @@ The IP's pins are listed in the following table.
 
 Every locked row of the specification is listed below with its limit. All
 figures are from the schematic (no layout is extracted yet) and were made by
-the CI run (`bash .ci/run`, which calls `make check`) of the first cut in a
-fresh clone; the table that signoff writes is build/signoff/guro/spec/table.md.
-The only later change is the `oscillation_typical` row, which the planted
-fault now targets. A row that is missed stands in `signoff/pending` with its
-reason, and `doc/failures.rst` keeps the attempts.
+the CI run (`bash .ci/run`, which calls `make check`) in a fresh clone; the
+table that signoff writes is build/signoff/guro/spec/table.md. A row that is
+missed stands in `signoff/pending` with its reason, and `doc/failures.rst`
+keeps the attempts.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
