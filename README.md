@@ -56,7 +56,7 @@ keeps the attempts.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | `phase1_charge` | at least 1.0 uA | 4.06 | 0.56 (missed) | -0.83 (missed) |
-| `phase2_draw` | at most 6.0 uA | 46.6 (missed) | 12.8 (missed) | 112.9 (missed) |
+| `phase2_draw` | at most 6.0 uA | 46.6 (missed) | 13.8 (missed) | 112.9 (missed) |
 | `phase2_output` | at least 4.5 uA | -5.10 (missed) | -1.35 (missed) | -17.9 (missed) |
 | `oscillation` | at least 0.3 V | 0.523 | 5e-9 (missed) | 6e-10 (missed) |
 | `tuning_gap` | at most 12 MHz | 10.4 | 22.4 (missed) | 56.2 (missed) |
