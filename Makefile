@@ -1,10 +1,11 @@
 #-------------------------------------------------------------------------------
 # Makefile   GURO tests, benches and sign-off
 #-------------------------------------------------------------------------------
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tuning phase1 phase2 oscillation trim control startup whole cycle \
-           switches aux
-SIGNOFF := signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := tuning phase1 phase2 oscillation trim control startup whole cycle \
+            switches aux stability
+SIGNOFF  := signoff
+RUN_TIME := about 12 minutes
 
 .PHONY: check test signoff run tt ss_cold ff_hot
 
@@ -20,9 +21,19 @@ signoff:
 	done; exit $$status
 
 #---- main job -----------------------------------------------------------------
-# the whole circuit at tt over one Phase-2 to Phase-2 cycle
+# The whole circuit at tt from VH less 2 mV over one Phase-2 to Phase-2 cycle,
+# or over its window where Phase 2 holds. It ends with the phase timeline and
+# the figures, or with the one-line reason that the run stopped.
+RUN_LOG := build/signoff/guro.sim.cycle/spec/cycle/tt/command.log
+
 run:
-	$(SIGNOFF) sim signoff/guro.toml cycle --corner tt
+	@echo "make run: whole circuit at tt, $(RUN_TIME) of one core; figures follow"
+	@mkdir -p build
+	@if $(SIGNOFF) sim signoff/guro.toml cycle --corner tt --samples 0 > build/run.txt 2>&1; then \
+	    cat $(RUN_LOG); \
+	else \
+	    echo "make run: stopped. $$(head -n 1 build/run.txt)"; exit 1; \
+	fi
 
 #---- one corner, every bench --------------------------------------------------
 tt ss_cold ff_hot:

@@ -2,6 +2,7 @@
 # cycle.tcl   whole circuit over one Phase-2 to Phase-2 cycle
 #-------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib band.tcl]
+source [file join [file dirname [info script]] lib cycle.tcl]
 
 set threshold 4
 set tstop     8e-6
@@ -23,25 +24,35 @@ if {[catch {
                  control $control]]
     spice::run cycle_run $deck
 
-    set decision [file join $dir cycle_decision.txt]
-    set entry1 [rf::crossing $decision 0.0 rise]
-    set exit1  [rf::crossing $decision 0.0 fall $entry1]
-    set entry2 [rf::crossing $decision 0.0 rise $exit1]
-    set vrect1 [rf::value_at [file join $dir cycle_vrect.txt] $entry1]
-    set vrect2 [rf::value_at [file join $dir cycle_vrect.txt] $entry2]
-    set vl     [rf::value_at [file join $dir cycle_vc1.txt] $exit1]
+    set vrect [spice::table [file join $dir cycle_vrect.txt] 1]
+    set vc1   [spice::table [file join $dir cycle_vc1.txt] 1]
+    set edges [cycle::edges [spice::table [file join $dir cycle_decision.txt] 1]]
+    set result [cycle::gain $edges $vrect]
+    dict with result {}
 
     #---- timeline -------------------------------------------------------------
+    # kind 1 is a whole cycle, entry to entry; kind 0 is a Phase 2 that holds
+    # VC1 above VL to the end of the window, judged over that window.
     spice::print vh_v $vh
-    spice::print vl_v $vl
     spice::print worst_mhz [expr {$worst / 1e6}] %.2f
     spice::print code $code %d
-    spice::print t_entry1_us [expr {$entry1 * 1e6}]
-    spice::print t_exit1_us  [expr {$exit1 * 1e6}]
-    spice::print t_entry2_us [expr {$entry2 * 1e6}]
-    spice::print vrect_entry1_v $vrect1
-    spice::print vrect_entry2_v $vrect2
-    spice::print vc2_gain_mv [expr {($vrect2 - $vrect1) * 1e3}]
+    spice::print window_us [expr {$tstop * 1e6}]
+    spice::print cycle_kind [expr {$kind eq "cycle"}] %d
+    spice::print t_entry1_us [expr {$entry * 1e6}]
+    if {$kind eq "cycle"} {
+        puts "cycle: whole cycle from the first Phase-2 entry to the next"
+        spice::print t_exit1_us [expr {$exit * 1e6}]
+        spice::print vl_v [cycle::value_at $vc1 $exit]
+        spice::print t_entry2_us [expr {$next * 1e6}]
+        spice::print vrect_entry2_v [cycle::value_at $vrect $next]
+    } else {
+        puts "cycle: Phase 2 holds to the end of the window, gain taken over the window"
+    }
+    spice::print phase_edges [llength $edges] %d
+    spice::print vrect_entry1_v [cycle::value_at $vrect $entry]
+    spice::print vrect_end_v [lindex $vrect 1 end]
+    spice::print vc1_end_v [lindex $vc1 1 end]
+    spice::print vc2_gain_mv [expr {$gain * 1e3}]
 } message]} {
     puts stderr "cycle: $message"
     exit 1

@@ -6,6 +6,24 @@ source [file join [file dirname [info script]] lib band.tcl]
 set threshold 4
 set tstop     2.0e-6
 
+# VH without the carrier on a ramp of SLOPE (V/s) that starts at START, as
+# the entry run sees it; a ramp of the same slope gives the same lag.
+proc ramp_threshold {name code threshold start slope} {
+    set dir [spice::workdir]
+    set span 3e-6
+    set ramp "pwl(0 $start $span [expr {$start + $slope * $span}])"
+    set control [join [list \
+        "let vdecision = v(xdut.phase) - 0.5 * v(vc1)" \
+        "wrdata [file join $dir ${name}_vc1.txt] v(vc1)" \
+        "wrdata [file join $dir ${name}_phase.txt] vdecision"] \n]
+    set deck [rf::top_deck [dict create frf 2.44e9 rf_on 0 code $code \
+                 threshold $threshold vc1_drive $ramp tstop $span \
+                 step 1n control $control]]
+    spice::run $name $deck
+    set time [rf::crossing [file join $dir ${name}_phase.txt] 0.0 rise]
+    return [rf::value_at [file join $dir ${name}_vc1.txt] $time]
+}
+
 if {[catch {
     set plan [rf::plan whole $threshold $band_low $band_high]
     dict with plan {}
@@ -16,8 +34,11 @@ if {[catch {
     set dir [spice::workdir]
     set control [join [list \
         "let vd = v(rfp) - v(rfn)" \
+        "let vdecision = v(xdut.phase) - 0.5 * v(vc1)" \
         "wrdata [file join $dir whole_s1.txt] v(xdut.xctrl.g1)" \
-        "wrdata [file join $dir whole_swing.txt] vd"] \n]
+        "wrdata [file join $dir whole_swing.txt] vd" \
+        "wrdata [file join $dir whole_decision.txt] vdecision" \
+        "wrdata [file join $dir whole_vc1.txt] v(vc1)"] \n]
     set deck [rf::top_deck [dict create frf $worst prf_dbm [rf::power] code $code \
                  threshold $threshold vc1_start [expr {$vh - 0.002}] tstop $tstop \
                  save v(xdut.xctrl.g1) control $control]]
@@ -26,9 +47,29 @@ if {[catch {
     set above [expr {min([rf::crossing [file join $dir whole_swing.txt] 0.3 rise $closed],
                          [rf::crossing [file join $dir whole_swing.txt] -0.3 fall $closed])}]
 
+    #---- threshold under the carrier ------------------------------------------
+    # VC1 at the decision less the no-carrier VH. The no-carrier VH is taken
+    # on a ramp of the entry run's own slope over its last 0.2 us before the
+    # decision, so that the control's lag cancels and only the carrier's
+    # effect on the threshold remains.
+    set decided [rf::crossing [file join $dir whole_decision.txt] 0.0 rise]
+    set vc1_decided [rf::value_at [file join $dir whole_vc1.txt] $decided]
+    set before [expr {max(0.0, $decided - 0.2e-6)}]
+    set slope [expr {($vc1_decided - [rf::value_at [file join $dir whole_vc1.txt] $before])
+                     / ($decided - $before)}]
+    if {$slope <= 0} {
+        error "VC1 does not rise before the decision (slope [format %.3g $slope] V/s)"
+    }
+    set vh_slope [ramp_threshold whole_ramp $code $threshold [expr {$vh - 0.002}] $slope]
+
     spice::print vh_v $vh
     spice::print worst_mhz [expr {$worst / 1e6}] %.2f
     spice::print code $code %d
+    spice::print vc1_slope_mv_us [expr {$slope * 1e-3}]
+    spice::print t_decision_us [expr {$decided * 1e6}]
+    spice::print vc1_decision_less_vh_mv [expr {($vc1_decided - $vh) * 1e3}]
+    spice::print vh_ramp_v $vh_slope
+    spice::print vh_carrier_shift_mv [expr {($vc1_decided - $vh_slope) * 1e3}]
     spice::print t_s1_closed_us [expr {$closed * 1e6}]
     spice::print t_phase2_us [expr {$above * 1e6}]
 } message]} {
