@@ -33,14 +33,14 @@ rth1   a1    th1   1k
 vth2   a2    0     1.2
 rth2   a2    th2   1k
 
-.save v(vc1) v(xguro.phase) @m.xguro.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(vc1) v(xguro.phase) v(xguro.ready) @m.xguro.xref.xma.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
 
-* reference current: the diode branch of the core
+* reference current: the NMOS diode branch of the core
 tran 100n 116u uic
-let iref = @m.xguro.xref.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = @m.xguro.xref.xma.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran iref_final avg iref from=110u to=116u
 let settle = abs(iref / iref_final - 1) - 0.05
 meas tran t_ok when settle=0 cross=last
@@ -54,8 +54,10 @@ let half = v(xguro.phase) - 0.5 * v(vc1)
 meas tran t_close when half=0 rise=1
 meas tran vc1_first_close_v find v(vc1) at=t_close
 
+* The control draws 60 to 80 nA below VH, so C1 rises on the rest of the
+* 0.1 uA and takes a few ms to reach VH.
 alter ichg dc=0.1u
-tran 1u 1400u uic
+tran 1u 4000u uic
 let half = v(xguro.phase) - 0.5 * v(vc1)
 meas tran t_close_slow when half=0 rise=1
 meas tran vc1_first_close_slow_v find v(vc1) at=t_close_slow

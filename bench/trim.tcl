@@ -17,7 +17,7 @@ set circuit {
 .param prf_dbm=-15 frf=2.44e9 rf_on=0 kick=0
 .param tb0=0 tb1=0 tb2=0
 .param tstop=140u
-vsrc   src   0     pwl(0 0 20u 0.45 140u 0.75)
+vsrc   src   0     pwl(0 0 20u 0.45 245u 0.90)
 rsrc   src   vc1   1k
 vth0   a0    0     {tb0 * 1.2}
 rth0   a0    th0   1k
@@ -25,8 +25,8 @@ vth1   a1    0     {tb1 * 1.2}
 rth1   a1    th1   1k
 vth2   a2    0     {tb2 * 1.2}
 rth2   a2    th2   1k
-xref   vc1 0 th0 th1 th2 phase vref vsense ibias ib1   guro_ref
-xcomp  vc1 0 vsense vref ibias phase                   guro_comp
+xref   vc1 0 th0 th1 th2 phase vref vsense ibias ib1 ready guro_ref
+xcomp  vc1 0 vsense vref ibias ready phase                   guro_comp
 xload  ib1 ib1 0 0    sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire  phase 0 20f
 xinvp  pout phase vc1 vc1  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,14 +34,15 @@ xinvn  pout phase 0   0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as
 }
 
 #---- control ------------------------------------------------------------------
-# Every code at 27 C, then the chosen one at the corner temperature; all in
-# one run, so that the mismatch sample is the same throughout.
+# Every code at 27 C on a 2 mV/us ramp, then the chosen one at the corner
+# temperature; all in one run, so that the mismatch sample is the same
+# throughout.
 set control ".control\nset num_threads=1\nset temp=27\n"
 for {set code 0} {$code < 8} {incr code} {
     append control "alterparam tb0=[expr {$code & 1}]\n"
     append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
     append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-    append control "reset\ntran 50n 140u uic\n"
+    append control "reset\ntran 50n 245u uic\n"
     append control "wrdata $dir/trim_code$code.txt v(vc1) v(phase)\n"
 }
 append control ".endc\n.end\n"
@@ -56,21 +57,22 @@ for {set code 0} {$code < 8} {incr code} {
 set code [trim::choose $vhs $target]
 
 #---- VH and VL at the corner --------------------------------------------------
-# 1 mV/us up and down: the comparator's delay then costs under 1 mV.
-set final [string map [list \
-    "pwl(0 0 20u 0.45 140u 0.75)" "pwl(0 0 20u 0.45 320u 0.75 670u 0.40)"] $circuit]
+# 0.5 mV/us up and down through the window: the comparator's delay, about
+# 3 us at this rate, then costs under 2 mV.
+set slowRamp "pwl(0 0 20u 0.45 60u 0.50 660u 0.80 1460u 0.40)"
+set final [string map [list "pwl(0 0 20u 0.45 245u 0.90)" $slowRamp] $circuit]
 set control ".control\nset num_threads=1\nset temp=$temperature\n"
 append control "alterparam tb0=[expr {$code & 1}]\n"
 append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
 append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-append control "reset\ntran 100n 670u uic\n"
+append control "reset\ntran 100n 1460u uic\n"
 append control "wrdata $dir/trim_final.txt v(vc1) v(phase)\n"
 
 # the default code on the same slow ramp, for the untrimmed spread
 append control "alterparam tb0=[expr {$defaultCode & 1}]\n"
 append control "alterparam tb1=[expr {($defaultCode >> 1) & 1}]\n"
 append control "alterparam tb2=[expr {($defaultCode >> 2) & 1}]\n"
-append control "reset\ntran 100n 670u uic\n"
+append control "reset\ntran 100n 1460u uic\n"
 append control "wrdata $dir/trim_default.txt v(vc1) v(phase)\n"
 
 # 5 mV/us ramp after a hold at 0.45 V gives the divider lag
@@ -82,7 +84,7 @@ set columns [spice::table $dir/trim_final.txt 2]
 set vh [trim::crossing $columns rise]
 set vl [trim::crossing $columns fall]
 
-set lagDeck [string map [list "pwl(0 0 20u 0.45 140u 0.75)" $lagRamp] $circuit]
+set lagDeck [string map [list "pwl(0 0 20u 0.45 245u 0.90)" $lagRamp] $circuit]
 set control ".control\nset num_threads=1\nset temp=$temperature\n"
 append control "alterparam tb0=[expr {$code & 1}]\n"
 append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"

@@ -86,15 +86,17 @@ A row that is still missed keeps its numbered attempts here.
    (hand ramp of guro_ref and guro_comp, tt). A five times stronger vref
    pull-up (L from 20 to 4 um) moved vref's take-over down to about 0.33 V.
    With the real guro_ctrl loading ``phase``, ``startup`` at tt still shows
-   the first decision at a VC1 near 10 mV (rows ``first_close`` and
-   ``first_close_slow``, still missed).
+   the first decision at a VC1 near 10 mV. The replacement (3.6 to 3.10)
+   holds the decision at Phase 1 until the reference reports that it runs.
 
 3.2 Start-up returns at high VC1 (row ``hysteresis``, still missed)
    The vref start-up pull-up has its gate on a node that moves with VC1.
    Near 0.72 V it overpowers its sink, vref jumps and the decision glitches,
    which corrupts VL in ``trim`` (hyst_mv from -174 to 150 mV over 20
    samples at tt). The hysteresis segment is also about twice too large
-   (VL near 0.45 V in the search ramp). Not fixed.
+   (VL near 0.45 V in the search ramp). Fixed in the replacement by a
+   start-up that is latched off (3.6) and a hysteresis segment sized from
+   vref (3.9).
 
 3.3 Comparator with almost no gain
    The first input pair was not saturated (tail at 0.31 V, loads at
@@ -120,13 +122,14 @@ A row that is still missed keeps its numbered attempts here.
    - Attempt 4: an Oguey-type self-cascode core. Its current is defined
      but moves from 12.9 to 40.5 nA between 0.5 and 0.8 V at tt, and a
      second stable state near 0.3 nA holds the start-up kick up to 0.7 V
-     (hand runs). None of the four attempts was kept.
+     (hand runs). None of the four attempts was kept; the core of 3.6
+     replaced them.
 
 3.5 Stage-1 bias current too low
    ``ib1`` reaches 17.9 nA in Phase 2 at 0.52 V (``control``, tt) against
    the 100 nA first planned. guro_rect's own mirror now multiplies ``ib1``
    by 32 onto its replica, which holds the stage-1 pair near 38 uA idle at
-   tt (``oscillation``).
+   tt (``oscillation``). The replacement gives 46.9 nA at tt (3.7).
 
 4. Tuning bank and auxiliary rectifier, guro_tune and guro_aux
 ---------------------------------------------------------------

@@ -11,8 +11,8 @@ xtune  rfp rfn t0 t1 t2 t3 vss                             guro_tune
 xaux   rfp rfn vaux vss                                    guro_aux
 
 *---- control ------------------------------------------------------------------
-xref   vc1 vss th0 th1 th2 phase vref vsense ibias ib1     guro_ref
-xcomp  vc1 vss vsense vref ibias phase                     guro_comp
+xref   vc1 vss th0 th1 th2 phase vref vsense ibias ib1 ready guro_ref
+xcomp  vc1 vss vsense vref ibias ready phase               guro_comp
 
 *---- switches -----------------------------------------------------------------
 xctrl  vc1 vrect y1 y2 vss phase vmax                      guro_ctrl

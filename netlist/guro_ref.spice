@@ -1,75 +1,153 @@
 *-------------------------------------------------------------------------------
-* guro_ref.spice   nanoamp reference, trimmed VC1 divider
+* guro_ref.spice   nanoamp reference, VC1 filter, trimmed divider
 *-------------------------------------------------------------------------------
-.subckt guro_ref vc1 vss th0 th1 th2 hyst vref vsense ibias ib1
+.subckt guro_ref vc1 vss th0 th1 th2 hyst vref vsense ibias ib1 ready
 
-*---- current core -------------------------------------------------------------
-* Weak-inversion pair of 1:8 over a triode NMOS, about 3.5 nA a branch.
-* mr sets the current; four times its width leaves the weak-inversion
-* regime and the core runs away, so keep it narrow.
-xmp1   pg    pg    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmp2   g     pg    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmn1   g     g     vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmn2   pg    g     s     vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=8
-xmr    s     g     vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=4    ad=0.58 as=0.58 pd=4.58  ps=4.58
+*---- core mirror --------------------------------------------------------------
+* 3 sq a branch keeps the diode under 0.4 V at ss_cold and above 3 UT at
+* ff_hot; L of 4 um against the drain-induced drift of the output branches
+xpa1   ibias  pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpa2   ibias  pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpb1   pbias  pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpb2   pbias  pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpc1   scgate pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpc2   scgate pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+*---- PTAT pair ----------------------------------------------------------------
+* Eight units against one set tap at UT ln 8 above VSS. The native cascode
+* holds the pair's drains still as VC1 moves.
+xma    ibias  ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmcas  pbias  ibias  casc   vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmb1   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmb2   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmb3   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmb4   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmb5   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmb6   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmb7   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmb8   casc   ibias  tap    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+*---- self-cascode -------------------------------------------------------------
+* The element that sets the current. Native devices reach moderate
+* inversion below 0.4 V of gate at every corner, where the tap voltage fixes
+* the current through their specific current alone. The upper stack is
+* twice as long as the lower, which carries both the tap branch and the
+* upper one.
+xm2a   scgate scgate sc1    vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm2b   sc1    scgate sc2    vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm2c   sc2    scgate sc3    vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm2d   sc3    scgate tap    vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm1a   tap    scgate sc4    vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm1b   sc4    scgate vss    vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 *---- start-up -----------------------------------------------------------------
-* up is high while the core is off and pulls pg down; the long PMOS keeps
-* its own draw near 1 nA once g has risen.
-xmu    up    g     vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
-xmud   up    g     vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
-xms    pg    up    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
-* ready is low until the core runs
-xmrp   ready up    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
-xmrn   ready up    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
+* run is sourced by one mirror unit and held low by a weak latch device
+* while kick is high. The kick device pulls pbias down until run trips, and
+* the latch then stays released, since run is held by the core current
+* alone. The MIMs set the state at power-up.
+xpr    run    pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmrl   run    kick   rl     vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmrl2  rl     kick   vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+* native leak keeps run low while the core is off
+xmrk   run    vss    vss    vss   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcrun  run    vss    sky130_fd_pr__cap_mim_m3_1  w=8  l=8
+xckik  kick   vc1    sky130_fd_pr__cap_mim_m3_1  w=8  l=8
+xikp   kick   run    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xikn   kick   run    vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* A few nA of kick, four times the latch device, so that the core starts
+* without the large overshoot of a hard kick, which decays only slowly.
+xmkick pbias  kick   vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=20   ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+*---- ready --------------------------------------------------------------------
+* Once kick falls, one mirror unit charges 0.1 pF: ready follows about 10 us
+* later, when the core, vref and the comparator's own nodes have settled.
+* Released any earlier, a glitch above VL would be held by the hysteresis.
+xpl    late   pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xnl    late   kick   vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcl    late   vss    sky130_fd_pr__cap_mim_m3_1  w=7  l=7
+xilp   lateb  late   vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xiln   lateb  late   vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xirp   ready  lateb  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xirn   ready  lateb  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 *---- threshold voltage --------------------------------------------------------
-* vref is the gate-source difference of an nfet_01v8 diode and an
-* nfet_01v8_lvt follower at 12 times lower current density. The density
-* ratio adds the PTAT part that cancels the drift of the threshold gap.
-xmp3   n     pg    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmh    n     n     vss   vss   sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-xml    vc1   n     vref  vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=12
-xmns   vref  g     vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-* vref follows VC1 until the core runs, so it leads vsense from 0 V
-xmps   vref  ready vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=2    ad=0.12 as=0.12 pd=1.42  ps=1.42
+* vref is the gate-source difference of an LVT diode and a native follower
+* at the core current, near 0.13 V. The density ratio of 4/5 against
+* 0.84/20 cancels the drift of the threshold gap over 0 to 70 C.
+xpv1   diode  pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpv2   diode  pbias  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=4    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmv    diode  diode  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=5    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmf    vc1    diode  vref   vss   sky130_fd_pr__nfet_05v0_nvt  w=0.84 l=20   ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmvs   vref   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* shunts the carrier that the follower couples from VC1
+xcvr   vref   vss    sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+* Until ready, vref is held at VC1, so it leads vsense at every VC1 and
+* then falls onto its value on the sink current. L of 4 um keeps its
+* leakage at ff_hot small against the 7 nA sink.
+xpvu   vref   ready  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 *---- comparator bias ----------------------------------------------------------
-* ibias carries the mirror gate to the comparator, which draws its own
-* current from VC1; the series poly filters the gate line
-xrib   pg    ibias vss   sky130_fd_pr__res_high_po    w=0.35 l=10
+* ibias is the NMOS diode gate, referred to VSS, which carries no ripple
+xcnb   ibias  vss    sky130_fd_pr__cap_mim_m3_1  w=5  l=5
 
 *---- stage-1 bias -------------------------------------------------------------
-* 30 copies of the core branch, switched off in Phase 1
-xmhb   hb    hyst  vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
-xmhbn  hb    hyst  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
-xmib   ibm   pg    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=10   l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58 m=30
-xmibs  ib1   hb    ibm   vc1   sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+* Two NMOS units (twice the core branch) into a PMOS diode of two units,
+* mirrored by ten: ib1 is five core branches, about 47 nA at tt. The series
+* switch opens the path in Phase 1, when the diode and output fall idle.
+xhbp   hb     hyst   vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xhbn   hb     hyst   vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmi1   ibd    ibias  ibs    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmi2   ibd    ibias  ibs    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmis   ibs    hyst   vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xpd1   ibd    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpd2   ibd    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo1   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo2   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo3   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo4   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo5   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo6   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo7   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo8   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo9   ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpo10  ib1    ibd    vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=6    l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
+* holds the diode off in Phase 1 against the switch's leakage
+xpdo   ibd    hyst   vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+*---- VC1 filter ---------------------------------------------------------------
+* 100 kOhm and 1 pF, 0.1 us: far below the carrier, well above the divider's
+* own band. Only the divider hangs on vfilt, so the drop is part of its ratio.
+xrf    vc1    vfilt  vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=13.6
+xcf    vfilt  vss    sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 
 *---- divider ------------------------------------------------------------------
-* res_xhigh_po w=0.35 is 7.37 kOhm/um; one unit of l=50 is 0.369 MOhm.
-* VH = vref (1 + Rtop/Rbot): a unit of Rtop moves VH by about 7.4 mV.
-* Each segment carries a MIM of 1.1 us/R so the tap ratio holds at every
-* frequency; every switch shorts its MIM with its segment.
-xrh    vc1   d1    vss   sky130_fd_pr__res_xhigh_po   w=0.35 l=550
-xch    vc1   d1          sky130_fd_pr__cap_mim_m3_1   w=11.5 l=11.5
-xrt2   d1    d2    vss   sky130_fd_pr__res_xhigh_po   w=0.35 l=800
-xct2   d1    d2          sky130_fd_pr__cap_mim_m3_1   w=9.5  l=9.5
-xrt1   d2    d3    vss   sky130_fd_pr__res_xhigh_po   w=0.35 l=400
-xct1   d2    d3          sky130_fd_pr__cap_mim_m3_1   w=13.5 l=13.5
-xrt0   d3    d4    vss   sky130_fd_pr__res_xhigh_po   w=0.35 l=200
-xct0   d3    d4          sky130_fd_pr__cap_mim_m3_1   w=19   l=19
-xrtf   d4    vsense vss  sky130_fd_pr__res_xhigh_po   w=0.35 l=1800
-xctf   d4    vsense      sky130_fd_pr__cap_mim_m3_1   w=6.5  l=6.5
-xrb    vsense vss  vss   sky130_fd_pr__res_xhigh_po   w=0.35 l=1000
-xcb    vsense vss        sky130_fd_pr__cap_mim_m3_1   w=8.5  l=8.5
+* res_xhigh_po at w=0.35 is 7.374 kOhm/um. With vref near 0.131 V at tt,
+* VH = vref (1 + Rtop/rb), the hysteresis is vref rh/rb (80 mV), and one
+* trim unit of 203.4 um is 30 mV of VH. About 20 nA at 0.60 V, code 4.
+* Each segment carries a MIM of 2.5 us/R, so the tap ratio holds at every
+* frequency; every switch shorts its MIM with its segment. The long fixed
+* segment's MIM is about 45% larger, for the resistor's own capacitance to
+* the substrate, and the bottom MIM is smaller by the comparator's gate.
+xrh    vfilt  d1     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=542.6
+xch    vfilt  d1            sky130_fd_pr__cap_mim_m3_1   w=17.5 l=17.5
+xrt2   d1     d2     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=813.6
+xct2   d1     d2            sky130_fd_pr__cap_mim_m3_1   w=14.3 l=14.3
+xrt1   d2     d3     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=406.8
+xct1   d2     d3            sky130_fd_pr__cap_mim_m3_1   w=20.3 l=20.3
+xrt0   d3     d4     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=203.4
+xct0   d3     d4            sky130_fd_pr__cap_mim_m3_1   w=28.7 l=28.7
+xrtf   d4     vsense vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=2029
+xctf   d4     vsense        sky130_fd_pr__cap_mim_m3_1   w=11   l=11
+xrb    vsense vss    vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=886.2
+xcb    vsense vss           sky130_fd_pr__cap_mim_m3_1   w=12.9 l=12.9
 
 *---- divider switches ---------------------------------------------------------
-* a trim 1 (1.2 V) shorts its segment and lowers VH by 2, 4 or 8 units
-xsw0   d3    th0   d4    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsw1   d2    th1   d3    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsw2   d1    th2   d2    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
-* Phase 2 shorts rh, so the tap jumps at once to the VL ratio
-xswh   d1    hb    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
+* a trim 1 (VAUX) shorts its segment and lowers VH by 1, 2 or 4 units
+xsw0   d3     th0    d4     vss   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsw1   d2     th1    d3     vss   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsw2   d1     th2    d2     vss   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Phase 2 shorts rh, so the tap jumps at once to the VL ratio; 4/0.5
+* trades its resistance at ss_cold against its leakage at ff_hot
+xswh   vfilt  hb     d1     vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 .ends
