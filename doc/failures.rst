@@ -55,6 +55,83 @@ A row that is still missed keeps its numbered attempts here.
    10 left the tank decaying and a gain of 20 reached only 0.14 V at
    200 ns (``oscillation``, tt); a gain of 32 reaches 0.52 V.
 
+1.5 Phase-2 tail and amplitude regulation (design review F12, F14, F25)
+   The stage-1 NMOS now sit on a tail of 120 um, a 1600:1 mirror of the
+   tail master, which is fed by a copy of ``ib1``. A first tail master of
+   one device and an ``ib1`` input of the same kind would have made the tail
+   about 400 um wide, so the master is a series stack of eight 0.42/0.5
+   devices and the ``ib1`` current is turned round onto VMAX once. The
+   tail's gate stays biased under the carrier, so any current that stage 1
+   returns from VSS passes it backwards with a few mV of drop (tail node
+   minimum -1.5 mV, hand runs of ``phase2`` at tt).
+
+   - Attempt 1: the Phase-1 flag that closes the tail bypass was pulled up
+     by 20 um of long PMOS against a third of ``ib1``. It stayed high in
+     Phase 2, the bypass shorted the tail, and the tank decayed from 10 mV
+     (hand run of ``oscillation`` at tt, code 15, 50 nA). Fix: a 1:1 copy of
+     ``ib1`` pulls the flag down against 0.42/30 um of PMOS gated by Y1.
+   - Attempt 2: a detector 1 um wide on ``vgn`` left ``vgn`` at 45 to 49 mV
+     under the carrier and the pair drew 2.1 to 3.0 uA (hand runs of
+     ``phase2``, tt, 2.40 and 2.44 GHz).
+   - Attempt 3: detectors that also cut the tail master. The pair's share
+     fell to 0.1 uA, but the swing fell to 0.88 V and stage 2 gave only
+     3.3 uA (2.5 uA into VRECT), because the pair's small class-C current
+     is part of what holds the tank up.
+   - Attempt 4: detectors 10 um wide. The pair's share fell from 0.21 to
+     0.17 uA, but the detectors load the tank, the swing fell from 0.92 to
+     0.87 V and stage 2 gave 2.8 to 3.0 uA (hand runs, tt, 2.40 GHz).
+     Kept: detectors 6 um wide on ``vgn`` only.
+
+1.6 Tank collapse with the PMOS gates on their drains
+   With each stage-1 PMOS gate biased from its own drain through 400 kOhm,
+   the tank rose to 0.91 V within 200 ns under the carrier and then fell to
+   0.45 V within another 200 ns, where stage 2 ran backwards (-2.0 uA) and
+   VRECT lost 2.0 uA (hand runs of ``phase2``, tt, 2.44 GHz, twice). Fix: the
+   gate sits at half the drain voltage through 1.4 MOhm over 1.4 MOhm, which
+   holds the high state (0.92 V) and adds about 15% to the pair's gain. The
+   divider costs about 0.2 uA from Y1. A divider of 2.1 or 2.8 MOhm a leg
+   had not settled after 0.6 us (swing still rising by 6 to 10 mV every
+   25 ns), so ``phase2`` could not have judged it within its run time.
+
+1.7 No return into C1 under the carrier (rows ``phase2_draw`` and
+   ``phase2_output``; design review F13, F25, F28)
+   At a tap ratio of 2.2 the stage-1 nodes span about 0.14 V to Y1 + 38 mV
+   at 0.92 V peak differential (hand runs of ``phase2``, tt). They never fall
+   below VSS, so the NMOS never conduct backwards and stage 1 returns no
+   current: it holds the swing by loss in its PMOS, and the hold is soft. A
+   rectifying clamp needs the nodes to span VSS to Y1, which at this tap
+   lies near 2.2 x (0.52 + 2 x 0.02), about 1.2 V. A lower tap moves that
+   level down but costs the pair's gain: the small-signal conductance of
+   the circuit at the Phase-2 operating point fell from -179 uS at a tap of
+   2.21 to -118 uS at 1.86 (AC, tt, code 0, 57 uA of tail). Stage 2's
+   throughput therefore follows the carrier's power and is set by its own
+   size, with about 0.5 uA drawn from Y1 by the pair and the gate bias and
+   0.3 uA from VRECT by the bias mirrors and the switch block.
+
+   - Attempt 1: stage 2 of 2/0.15 and 4/0.35 um (the first cut's), tail
+     regulation on ``vgn``: draw 9.7 uA, 8.0 uA into VRECT (hand run, tt,
+     2.44 GHz, code 7).
+   - Attempt 2: stage 2 of 1.6/3.2 um: draw 5.78 uA, 4.32 uA into VRECT.
+   - Attempt 3: stage 2 of 1.4/2.8 um with the ``vgn`` feed halved: draw
+     6.07 and 6.27 uA, 4.64 and 4.84 uA into VRECT at 2.44 and 2.40 GHz.
+     A larger stage 2 lowers the swing by more than it gains, so its
+     throughput peaks near this size (5.6 to 5.8 uA at tt).
+
+1.8 Pair current for the oscillation row at a tap of 2.2
+   The AC admittance of the circuit at the Phase-2 operating point (tt,
+   code 15, 50 nA of ``ib1``) fell from -57 uS at 22 uA of tail to -115 uS
+   at 49 uA, against about -200 uS of small-signal conductance that the
+   large-signal budget asks for. Above that, headroom at VC1 of 0.52 V
+   limits: with 30 um of PMOS a side and three times the ``ib1``, s1p fell
+   to 0.085 V and the conductance fell back to -71 uS. Wider devices (40 um of NMOS and 60 um
+   of PMOS a side), 0.3 pF gate coupling in place of 0.16 pF (the NMOS gates
+   then keep 71% of the pin swing, not 55%) and the PMOS gate divider raised
+   it to -179 uS at code 0 and -159 uS at code 15. With the final tail
+   (44 uA at rest, tt) the tank grows from the kick to 0.29 V at 150 ns and
+   0.68 V at 200 ns at code 15 (hand run). The added capacitance moved
+   code 0 from 2.595 to 2.44 GHz, and the centring MIM shrank from 7.1 to
+   5.9 um a plate to bring it back (AC, tt).
+
 2. Whole circuit
 ----------------
 

@@ -4,103 +4,174 @@
 .subckt guro_rect rfp rfn y1 y2 vss vmax ib1
 
 *---- stage 1, capacitive tap --------------------------------------------------
-* series 0.30 pF against about 0.30 pF at s1p/s1n gives a tap ratio near 2
+* 0.29 pF in series against 0.2 pF of MIM plus the pair's own capacitance
+* at s1p/s1n: tap ratio 2.2 at tt
 xctp   rfp   s1p   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
 xctn   rfn   s1n   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
-xcsp   s1p   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
-xcsn   s1n   vss   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+xcsp   s1p   vss   sky130_fd_pr__cap_mim_m3_1  w=9.5  l=9.5
+xcsn   s1n   vss   sky130_fd_pr__cap_mim_m3_1  w=9.5  l=9.5
 
 *---- stage 1, NMOS pair -------------------------------------------------------
-* Gates are coupled from the far tank pin and biased from vgn. The antenna
-* ties the pins at DC, so the pair has no differential gain below the RF
-* band and cannot latch through the tap.
-* 6 um a side: about 19 uA a side idle at tt from the 1:58 replica, the
-* least that grows 10 mV to 0.3 V within 200 ns against the tank's loss
-xm1p   s1p   g1p   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1p2  s1p   g1p   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1n   s1n   g1n   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1n2  s1n   g1n   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 0.16 pF against about 15 fF of gate keeps 90% of the pin swing
-xcg1p  rfn   g1p   sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
-xcg1n  rfp   g1n   sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
-* 200 kOhm keeps the bias corner below 10 MHz and settles vgn in ns
+* Gates are coupled from the far tank pin and biased from vgn, drains sit on
+* the tap. Source and p-well (deep n-well) are the tail, so the pair has no
+* body effect. The antenna ties the pins at DC, so the pair cannot latch.
+* 40 um a side at L = 0.5: weak inversion at 25 uA a side. At L = 0.15 the
+* halo implant lifts the threshold by about 0.1 V.
+xm1p   s1p   g1p   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm1p2  s1p   g1p   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm1p3  s1p   g1p   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm1p4  s1p   g1p   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm1n   s1n   g1n   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm1n2  s1n   g1n   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm1n3  s1n   g1n   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm1n4  s1n   g1n   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
+* 0.3 pF against the pair's gates keeps 71% of the pin swing
+xcg1p  rfn   g1p   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
+xcg1n  rfp   g1n   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
+* 200 kOhm keeps the bias corner below 10 MHz
 xrg1p  g1p   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
 xrg1n  g1n   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
 
 *---- stage 1, PMOS pair -------------------------------------------------------
-* Each gate is coupled from the far tank pin and biased from its own drain,
-* so the PMOS supplies what the NMOS takes with s1p/s1n near 0.25 V.
-* 20 um a side keeps the source-gate drop near 0.3 V at the idle current,
-* which leaves the NMOS in saturation at VC1 of 0.52 V
-xm2p   s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2p2  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2p3  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2p4  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2n   s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2n2  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2n3  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2n4  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Each gate is coupled from the far pin and biased at half its own drain
+* voltage by 1.4 MOhm over 1.4 MOhm. The divider gives the pair about 0.15 V
+* more source-gate drive at VC1 of 0.52 V than a gate on its drain, and
+* under the carrier it keeps the tank in its high state: with the gate on
+* its drain the swing fell from 0.91 to 0.45 V after 375 ns.
+* 60 um a side carries the tail's 25 uA a side near weak inversion
+xm2p   s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2p2  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2p3  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2p4  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2p5  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2p6  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2n   s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2n2  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2n3  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2n4  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2n5  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xm2n6  s1n   g2n   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xcgp   rfn   g2p   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
 xcgn   rfp   g2n   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
-* 400 kOhm: 80 ns with the coupling MIM, far above the RF period
-xrfp   g2p   s1p   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
-xrfn   g2n   s1n   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+xrfp   g2p   s1p   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=245
+xrfn   g2n   s1n   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=245
+xrgp   g2p   vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=245
+xrgn   g2n   vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=245
 
-*---- stage 1, gate bias of the NMOS pair ---------------------------------------
-* replica: four 0.42/0.15 in series against 6/0.15 a side, about 1:58;
-* the same length as the pair, because the short devices carry halo
-xmrep  vgn   vgn   vrep1 vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrep2 vrep1 vgn   vrep2 vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrep3 vrep2 vgn   vrep3 vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrep4 vrep3 vgn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcgn0  vgn   vss   sky130_fd_pr__cap_mim_m3_1  w=6 l=6
+*---- tail ---------------------------------------------------------------------
+* 120 um at L = 0.5, 1600 times the tail master: it bounds the pair at about
+* 100 uA in saturation and holds it near 57 uA at rest, 25 mV across it,
+* from 50 nA of ib1 (tt). Its gate stays biased under the carrier, so it
+* passes any current that stage 1 returns from VSS with a few mV of drop.
+xmt1   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt2   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt3   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt4   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt5   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt6   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt7   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt8   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt9   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt10  tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Phase-1 bypass: ib1 is absent in Phase 1, so the tail master is off and
+* p1 closes this switch, and stage 1 rectifies into Y1 as a plain pair
+xmbyp  tail  p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-*---- bias from ib1 ------------------------------------------------------------
-* ib1 (about 20 nA) is present in Phase 2 only. It is turned round onto VMAX
-* and multiplied 32 times, because the pair's gate bias lies above VC1.
-xmb1   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb2   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb3   pb    pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb4   vgn   pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=32 l=4 ad=9.3 as=9.3 pd=64.58 ps=64.58
+*---- ib1 input and mirrors ----------------------------------------------------
+* 30 um at L = 1 holds the input below VC1 - 0.15 V at 65 nA at ss_cold
+xmb1   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb2   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb3   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb4   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb5   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb6   ib1   ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1:1 copy turned round onto VMAX, because the tail master and vgn lie
+* near or above VC1
+xmc1   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmc2   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmc3   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmc4   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmc5   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmc6   pb    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpb   pb    pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmpt   tb    pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmpg   vgn   pb    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1    ad=0.29 as=0.29 pd=2.58  ps=2.58
 
-*---- amplitude control --------------------------------------------------------
-* The detectors' gates are coupled from the pins and rest at VSS, so they
-* conduct only near the peaks of a swing above about 0.7 V differential.
-* Their current, mirrored ten times, drains vgn. Under a strong carrier the
-* pair falls back to class C.
+*---- tail master --------------------------------------------------------------
+* eight 0.42/0.5 in series act as one 0.42/4
+xmd1   tb    tb    td1   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd2   td1   tb    td2   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd3   td2   tb    td3   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd4   td3   tb    td4   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd5   td4   tb    td5   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd6   td5   tb    td6   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd7   td6   tb    td7   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd8   td7   tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+*---- pair gate bias -----------------------------------------------------------
+* eight 0.42/0.5 in series against 40/0.5 a side: at rest the pair would
+* take about twice the tail's current, so the tail sets it
+xmr1   vgn   vgn   gr1   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr2   gr1   vgn   gr2   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr3   gr2   vgn   gr3   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr4   gr3   vgn   gr4   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr5   gr4   vgn   gr5   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr6   gr5   vgn   gr6   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr7   gr6   vgn   gr7   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr8   gr7   vgn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcvgn  vgn   vss   sky130_fd_pr__cap_mim_m3_1  w=6 l=6
+
+*---- amplitude regulation -----------------------------------------------------
+* The detectors' gates are coupled from the pins and rest at the ib1 input,
+* so at rest each carries 4/30 of ib1 (about 7 nA), and its average current
+* grows as I0(v/nUT) with the swing v at its gate. Once the two take the
+* whole 50 nA fed into vgn, vgn falls to VSS and the pair stops drawing.
+* Wider detectors load the tank: at 10 um the swing under the carrier fell
+* from 0.94 to 0.87 V.
 xcdp   rfp   dp    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
 xcdn   rfn   dn    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
-xrdp   dp    vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
-xrdn   dn    vss   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
-* 5 um: near 100 nA average at 0.5 V a pin, ten times the replica's share
-xmdp   dd    dp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmdn   dd    dn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 1:10 mirror onto vgn, long enough to match at nanoamps
-xmdm   dd    dd    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdo   dq    dd    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdq   dq    dq    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmds   vgn   dq    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdd   dd    vss   sky130_fd_pr__cap_mim_m3_1  w=4 l=4
+xrdp   dp    ib1   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+xrdn   dn    ib1   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
+xmdp   vgn   dp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn   vgn   dn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*---- Phase-1 flag -------------------------------------------------------------
+* p1 is pulled towards VMAX by 0.42/30 of PMOS gated by Y1 and down by a
+* 1:1 copy of ib1, so it is high only while ib1 is absent
+xmfu1  p1    y1    fu1   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu2  fu1   y1    fu2   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu3  fu2   y1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfd1  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfd2  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfd3  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfd4  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfd5  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmfd6  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 *---- stage 2 ------------------------------------------------------------------
-* 0.3 pF coupling against about 40 fF of node keeps 90% of the tank swing
+* 0.3 pF coupling against about 30 fF of node keeps 90% of the tank swing
 xc2p   rfp   s2p   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
 xc2n   rfn   s2n   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
-* 5.3 uA out with Y2 - Y1 near 0.7 V
-xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.8/1.6 um: about 5.5 uA from Y1 at 0.96 V of swing (tt). Stage 2's
+* throughput grows only as the 0.3 power of its width, because a larger
+* stage lowers the swing.
+xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 *---- reservoirs ---------------------------------------------------------------
 xcy1   y1    vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 xcy2   y2    vss   sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 
 *---- wire estimates -----------------------------------------------------------
+* wire estimate: RF trunk to both stages, each pin
 cwrp   rfp   vss   10f
 cwrn   rfn   vss   10f
+* wire estimate: tap nodes, tail and supplies
 cws1p  s1p   vss   3f
 cws1n  s1n   vss   3f
+cwtail tail  vss   5f
 cwy1   y1    vss   5f
 cwy2   y2    vss   5f
 

@@ -91,10 +91,12 @@ proc rf::trim_pins {code threshold} {
 # A transient deck of the antenna and guro_core with VC1 and VRECT held
 # through 1 Ohm, the phase driven through 100 kOhm and the trim pins through
 # 1 kOhm. SETTINGS is a dict: frf prf_dbm rf_on kick code threshold vc1
-# vrect phase load tstop save control.
+# vrect phase load tstop save control ib1. A non-empty ib1 (for example 35n)
+# feeds guro_rect's bias from a bench source out of VC1 in place of the
+# reference.
 proc rf::deck {settings} {
     set defaults [dict create prf_dbm -15 rf_on 1 kick 0 threshold 4 load 0 \
-                      save {} control {}]
+                      save {} control {} ib1 {}]
     set settings [dict merge $defaults $settings]
     foreach key {frf code vc1 vrect phase tstop} {
         if {![dict exists $settings $key]} {
@@ -106,10 +108,16 @@ proc rf::deck {settings} {
     set lines {}
     lappend lines "* GURO block bench"
     lappend lines [spice::preamble]
-    lappend lines ".include $spice::root/bench/core.spice"
     lappend lines ".param prf_dbm=$prf_dbm frf=$frf rf_on=$rf_on kick=$kick"
     lappend lines "xant   rfp rfn 0 antenna"
-    lappend lines "xdut   rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 phase guro_core"
+    if {$ib1 eq {}} {
+        lappend lines ".include $spice::root/bench/core.spice"
+        lappend lines "xdut   rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 phase guro_core"
+    } else {
+        lappend lines ".include $spice::root/bench/core_ib1.spice"
+        lappend lines "xdut   rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 phase ib1 guro_core_ib1"
+        lappend lines "iib1   vc1 ib1 $ib1"
+    }
     lappend lines "vc1    vc1s 0 $vc1"
     lappend lines "rc1    vc1s vc1 1"
     lappend lines "vrect  vrects 0 $vrect"
