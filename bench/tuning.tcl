@@ -5,9 +5,11 @@ source [file join [file dirname [info script]] lib tank.tcl]
 
 set band_low  2.40e9
 set band_high 2.48e9
-set centre    2.44e9
 
-#---- sweep --------------------------------------------------------------------
+# every MIM 10% up for the run that measures the share that does not follow it
+set mim_factor 1.10
+
+#---- sweeps -------------------------------------------------------------------
 if {[catch {
     set sweep [tank::sweep [tank::phase1] tuning_codes]
     set resonances {}
@@ -15,6 +17,10 @@ if {[catch {
         lassign $columns freqs mags
         lappend resonances [tank::peak $freqs $mags]
     }
+
+    set header [tank::mim_header $mim_factor]
+    lassign [dict get [tank::sweep [tank::phase1] tuning_mim 0 $header] 0] freqs mags
+    set moved_c0 [tank::peak $freqs $mags]
 } message]} {
     puts stderr "tuning: $message"
     exit 1
@@ -37,14 +43,15 @@ for {set code 0} {$code < 16} {incr code} {
 }
 spice::print step_max_mhz $step_max %.2f
 
-# Q at code 15, and the tap ratio at the resonance of the code nearest 2.44 GHz
+spice::print step_band_mhz [expr {[tank::band_step $resonances $band_low $band_high] / 1e6}] %.2f
+
 lassign [dict get $sweep 15] freqs mags
 spice::print q_c15 [tank::quality $freqs $mags] %.1f
 
-set code [tank::best_code $centre $resonances]
-lassign [dict get $sweep $code] freqs mags taps
-set top [lsearch -exact -real $mags [tcl::mathfunc::max {*}$mags]]
-spice::print tap_ratio [expr {[lindex $mags $top] / [lindex $taps $top]}] %.3f
+#---- share that does not follow the MIM ---------------------------------------
+set share [tank::fixed_share [lindex $resonances 0] $moved_c0 $mim_factor]
+spice::print res_c0_mim_moved_mhz [expr {$moved_c0 / 1e6}] %.2f
+spice::print share_fixed_pct [expr {$share * 100.0}] %.1f
 
 #---- bank off under a large swing ---------------------------------------------
 # Code 0 driven at 2.59 GHz, 1 V and 50 mV peak differential, through 10 Ohm

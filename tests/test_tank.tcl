@@ -75,3 +75,58 @@ fails tank_settled_short     {tank::settled {{0 1e-9} {1 1}} 1e-6} *shorter*
 fails tank_settled_garbled   {tank::settled {{0 1e-9 2e-9} {1 x 1}} 1e-9} *holds*
 fails tank_crossing_columns  {tank::rising_crossing {{0 1e-9 2e-9}} 1.0} "*times and values*"
 fails tank_crossing_lengths  {tank::rising_crossing {{0 1e-9 2e-9} {1 2}} 1.0} *against*
+
+#---- in-band step -------------------------------------------------------------
+# steps 30, 20 and 25 MHz; only the 20 and 25 MHz pairs reach into the band
+set ladder {2.53e9 2.50e9 2.48e9 2.455e9}
+near  tank_band_step_falling {tank::band_step $ladder 2.40e9 2.48e9} 25e6 1e-9
+near  tank_band_step_rising  {tank::band_step [lreverse $ladder] 2.40e9 2.48e9} 25e6 1e-9
+# a pair that straddles the whole band still counts
+near  tank_band_step_across  {tank::band_step {2.39e9 2.49e9 2.60e9} 2.40e9 2.48e9} 100e6 1e-9
+fails tank_band_step_outside {tank::band_step {2.50e9 2.55e9} 2.40e9 2.48e9} "*span*"
+fails tank_band_step_one     {tank::band_step {2.44e9} 2.40e9 2.48e9} *needs*
+fails tank_band_step_word    {tank::band_step {2.44e9 2.4x9} 2.40e9 2.48e9} *holds*
+
+#---- share that does not follow the MIM ---------------------------------------
+# 40% fixed and 60% MIM: MIM up 10% gives C 1.06, MIM down 10% gives C 0.94
+proc moved {factor} {
+    expr {2.5e9 / sqrt(0.4 + 0.6 * $factor)}
+}
+near  tank_share_up          {tank::fixed_share 2.5e9 [moved 1.10] 1.10} 0.40 1e-9
+near  tank_share_down        {tank::fixed_share 2.5e9 [moved 0.90] 0.90} 0.40 1e-9
+# a tank that follows the MIM entirely, and one that does not follow it at all
+near  tank_share_none        {tank::fixed_share 2.5e9 [expr {2.5e9 / sqrt(1.1)}] 1.10} 0.0 1e-9
+near  tank_share_all         {tank::fixed_share 2.5e9 2.5e9 1.10} 1.0 1e-9
+# resonances given in the wrong order read far from 0.4
+near  tank_share_swapped     {tank::fixed_share [moved 1.10] 2.5e9 1.10} 1.5660 1e-3
+fails tank_share_no_move     {tank::fixed_share 2.5e9 2.4e9 1.0} "*moves nothing*"
+fails tank_share_zero        {tank::fixed_share 0 2.4e9 1.1} "*positive*"
+fails tank_share_word        {tank::fixed_share 2.5e9 none 1.1} *holds*
+
+#---- MIM-moved header ---------------------------------------------------------
+proc mim_case {header} {
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_DIR) [file join $::root build tests]
+    file mkdir $::env(SIGNOFF_DIR)
+    set status [catch {tank::mim_header 1.1 test_mim} path]
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_DIR)
+    if {$status} {
+        error $path
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regexp {\.include (\S+_cap\.spice)} $text -> copy
+    set handle [open $copy r]
+    set text [read $handle]
+    close $handle
+    regexp -line {^\.param sw_cap_mim_ca = .*$} $text line
+    return $line
+}
+same  tank_mim_header        {mim_case tests/cases/tank_header.spice} \
+    ".param sw_cap_mim_ca = {1.1 * (2e-15+corner_factor*0.0 + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1))}"
+fails tank_mim_header_nocap  {mim_case tests/cases/tank_header_nocap.spice} "*not one*"
+fails tank_mim_header_twice  {mim_case tests/cases/tank_header_twice.spice} "*one line*"
+fails tank_mim_header_absent {mim_case tests/cases/tank_header_absent.spice} "*no such file*"
+fails tank_mim_header_unit   {tank::mim_header 1.0} "*moves nothing*"
+fails tank_mim_header_unset  {tank::mim_header 1.1} "*SIGNOFF_*not set*"

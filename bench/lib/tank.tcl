@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval tank {
-    variable codes 16
+    variable codes_all {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 }
 
 #---- input checks -------------------------------------------------------------
@@ -143,6 +143,29 @@ proc tank::gap {resonances low high} {
     return [tank::nearest $worst $resonances]
 }
 
+# Largest distance between neighbouring resonances where the pair's span
+# reaches into the band
+proc tank::band_step {resonances low high} {
+    tank::numbers resonances $resonances 2
+    tank::band $low $high
+    set sorted [lsort -real $resonances]
+    set largest ""
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        set below [lindex $sorted [expr {$i - 1}]]
+        set above [lindex $sorted $i]
+        if {$above > $low && $below < $high} {
+            set step [expr {$above - $below}]
+            if {$largest eq "" || $step > $largest} {
+                set largest $step
+            }
+        }
+    }
+    if {$largest eq ""} {
+        error "tank: no two neighbouring resonances span part of the band"
+    }
+    return $largest
+}
+
 proc tank::best_code {freq resonances} {
     tank::numbers frequency [list $freq]
     tank::numbers resonances $resonances
@@ -180,13 +203,17 @@ proc tank::phase1 {} {
 #---- AC sweep of every code ---------------------------------------------------
 # Runs the antenna and the top level at each code in one deck. EXTRA holds
 # the bench's own lines: the operating point and anything else it needs.
-# Returns a dict from code to {freqs tank_mags tap_mags}.
-proc tank::sweep {extra {name tank_codes}} {
-    variable codes
+# CODES narrows the sweep, and HEADER replaces the corner's model header.
+# Returns a dict from code to {freqs tank_mags}.
+proc tank::sweep {extra {name tank_codes} {codes {}} {header {}}} {
+    variable codes_all
     set dir [spice::workdir]
+    if {[llength $codes] == 0} {
+        set codes $codes_all
+    }
 
     set deck {}
-    lappend deck "* $name   AC sweep of every tuning code"
+    lappend deck "* $name   AC sweep of tuning codes"
     lappend deck [spice::preamble]
     lappend deck ".param prf_dbm=-15 frf=2.44e9 rf_on=0 kick=0"
     lappend deck "xant  rfp rfn 0 antenna"
@@ -198,28 +225,98 @@ proc tank::sweep {extra {name tank_codes}} {
     lappend deck $extra
 
     lappend deck ".control"
-    for {set code 0} {$code < $codes} {incr code} {
+    foreach code $codes {
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend deck "alter vt$bit dc = [expr {(($code >> $bit) & 1) ? 1.2 : 0.0}]"
         }
         lappend deck "ac dec 4000 1.9e9 3.1e9"
         lappend deck "let tank_mag = mag(v(rfp) - v(rfn))"
-        lappend deck "let tap_mag = mag(v(xdut.xrect.s1p) - v(xdut.xrect.s1n))"
-        lappend deck "wrdata [file join $dir ${name}_$code.txt] tank_mag tap_mag"
+        lappend deck "wrdata [file join $dir ${name}_$code.txt] tank_mag"
     }
     lappend deck ".endc"
     lappend deck ".end"
+    set text [join $deck \n]
+
+    if {$header ne {}} {
+        set original ".include [spice::env SIGNOFF_HEADER]\n"
+        if {[string first $original $text] < 0} {
+            error "tank: the deck does not include the corner header"
+        }
+        set text [string map [list $original ".include $header\n"] $text]
+    }
 
     foreach old [glob -nocomplain [file join $dir ${name}_*.txt]] {
         file delete $old
     }
-    spice::run $name [join $deck \n]
+    spice::run $name $text
 
     set result [dict create]
-    for {set code 0} {$code < $codes} {incr code} {
-        dict set result $code [spice::table [file join $dir ${name}_$code.txt] 2]
+    foreach code $codes {
+        dict set result $code [spice::table [file join $dir ${name}_$code.txt] 1]
     }
     return $result
+}
+
+#---- MIM moved alone ----------------------------------------------------------
+# Writes a copy of the corner header in which every cap_mim_m3_1 is FACTOR
+# times its corner value, and returns its path. The kit's MIM is its area
+# parameter times the plate size, so scaling that one parameter scales every
+# plate exactly, whatever its size, and leaves every other device alone.
+proc tank::mim_header {factor {name mim_moved}} {
+    tank::numbers factor [list $factor]
+    if {$factor <= 0 || $factor == 1.0} {
+        error "tank: MIM factor $factor moves nothing"
+    }
+    set dir [spice::workdir]
+    set handle [open [spice::env SIGNOFF_HEADER] r]
+    set header [read $handle]
+    close $handle
+
+    set files [regexp -all -inline -line {^\.include\s+(\S*parameters_cap_\w+\.spice)\s*$} $header]
+    if {[llength $files] != 2} {
+        error "tank: the corner header names [expr {[llength $files] / 2}] capacitor parameter files, not one"
+    }
+    set original [lindex $files 1]
+    set handle [open $original r]
+    set parameters [read $handle]
+    close $handle
+
+    set pattern {(?n)^\.param\s+sw_cap_mim_ca\s*=\s*(.+)$}
+    if {[regexp -all $pattern $parameters] != 1} {
+        error "tank: $original does not define sw_cap_mim_ca on one line"
+    }
+    regexp $pattern $parameters line value
+    set value [string map {\{ "" \} ""} $value]
+    set moved ".param sw_cap_mim_ca = \{$factor * ($value)\}"
+    set parameters [string map [list $line $moved] $parameters]
+
+    set copy [file join $dir ${name}_cap.spice]
+    set handle [open $copy w]
+    puts -nonewline $handle $parameters
+    close $handle
+
+    set header [string map [list $original $copy] $header]
+    set path [file join $dir ${name}_header.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $header
+    close $handle
+    return $path
+}
+
+# Share of the tank capacitance that does not follow the MIM, from the
+# resonance before and after every MIM was scaled by FACTOR. The inductance
+# stays, so 1/f^2 moves with the capacitance.
+proc tank::fixed_share {base moved factor} {
+    tank::numbers resonances [list $base $moved] 2
+    tank::numbers factor [list $factor]
+    if {$base <= 0 || $moved <= 0} {
+        error "tank: resonances must be positive, got $base and $moved"
+    }
+    if {$factor <= 0 || abs($factor - 1.0) < 1e-6} {
+        error "tank: MIM factor $factor moves nothing"
+    }
+    set change [expr {pow($base / $moved, 2) - 1.0}]
+    return [expr {1.0 - $change / ($factor - 1.0)}]
 }
 
 proc tank::resonances {extra {name tank_codes}} {

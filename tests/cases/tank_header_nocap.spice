@@ -1,0 +1,4 @@
+* tt
+.param corner_factor=1
+.include tests/cases/tank_models_case.spice
+.temp 27

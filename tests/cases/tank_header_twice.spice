@@ -1,0 +1,2 @@
+* tt
+.include tests/cases/tank_parameters_cap_twice.spice
