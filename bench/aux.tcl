@@ -1,10 +1,11 @@
 #-------------------------------------------------------------------------------
 # aux.tcl   VAUX from cold start, and its clamp
 #-------------------------------------------------------------------------------
-source [file join [file dirname [info script]] lib tank.tcl]
+source [file join [file dirname [info script]] lib band.tcl]
 
 set frequency 2.40e9
 set period    [expr {1.0 / $frequency}]
+set levels    {0.2 0.4 0.6}
 
 # Unpowered main rectifier: VC1 and VRECT held at 0 V, threshold pins at 0
 set unpowered [join {
@@ -52,6 +53,50 @@ proc cold_start {name straps stop} {
     return [spice::table [file join $dir $name.txt] 1]
 }
 
+#---- charging current ---------------------------------------------------------
+# VAUX held at LEVEL through 100 Ohm, code 0, main rectifier unpowered. The
+# current into VAUX is averaged over whole carrier cycles in WINDOWS equal
+# windows that end at STOP; positive charges VAUX. Returns the averages.
+# The stage nodes are coupled through MIM and settle at picoamps, about 1 us
+# a time constant, so the settled current is extrapolated from the windows.
+# reltol is 1e-4 here: the held VAUX takes the integration error that lifts
+# a floating one, and 1e-4 and 1e-5 agree within 3%.
+proc charging {level stop windows span} {
+    global frequency period unpowered
+    set name aux_charge_[string map {. p} $level]
+    set step [expr {$period / 40.0}]
+
+    set deck {}
+    lappend deck "* $name   VAUX charging current at $level V"
+    lappend deck [spice::preamble]
+    lappend deck ".param prf_dbm=[rf::power] frf=$frequency rf_on=1 kick=0"
+    lappend deck "xant  rfp rfn 0 antenna"
+    lappend deck "xdut  rfp rfn vrect vc1 vaux 0 t0 t1 t2 t3 th0 th1 th2 guro"
+    lappend deck $unpowered
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend deck "rt$bit  0 t$bit 1k"
+    }
+    lappend deck "vauxs vauxh 0      dc $level"
+    lappend deck "rauxs vauxh vaux   100"
+    lappend deck ".options reltol=1e-4"
+    lappend deck ".save i(vauxs)"
+    lappend deck ".control"
+    lappend deck "tran $step $stop 0 $step"
+    set names {}
+    for {set k 0} {$k < $windows} {incr k} {
+        set end [expr {$stop - ($windows - 1 - $k) * $span}]
+        lassign [rf::window $frequency $end [expr {int($span * $frequency)}]] from to
+        lappend deck "meas tran iaux$k avg i(vauxs) from=$from to=$to"
+        lappend deck "echo \"iaux$k = \$&iaux$k\""
+        lappend names iaux$k
+    }
+    lappend deck ".endc"
+    lappend deck ".end"
+
+    set figures [spice::figures [spice::run $name [join $deck \n] $names]]
+    return [lmap key $names {spice::figure $figures $key}]
+}
+
 #---- clamp --------------------------------------------------------------------
 # 10 uA into VAUX with no carrier
 proc clamp {} {
@@ -85,8 +130,13 @@ if {[catch {
         lappend straps [expr {(($code >> $bit) & 1) ? "vaux" : "vss"}]
     }
 
+    set charges {}
+    foreach level $levels {
+        set means [charging $level 700e-9 3 200e-9]
+        dict set charges $level [list [tank::extrapolate {*}$means] [lindex $means end]]
+    }
+
     set clamp_v [clamp]
-    set code0 [cold_start aux_code0 {vss vss vss vss} 2e-6]
     set strapped [cold_start aux_strapped $straps 3e-6]
 } message]} {
     puts stderr "aux: $message"
@@ -95,7 +145,6 @@ if {[catch {
 
 #---- figures ------------------------------------------------------------------
 spice::print code_2400 $code %d
-spice::print vaux_code0_v [tank::settled $code0 10e-9] %.4f
 spice::print vaux_strapped_v [tank::settled $strapped 10e-9] %.4f
 set crossing [tank::rising_crossing $strapped 1.0]
 if {$crossing eq ""} {
@@ -104,3 +153,15 @@ if {$crossing eq ""} {
     spice::print t_vaux_1v_us [expr {$crossing * 1e6}] %.3f
 }
 spice::print vaux_clamp_v_10ua $clamp_v %.4f
+
+set least ""
+dict for {level values} $charges {
+    lassign $values settled last
+    set label [string map {. v} $level]
+    spice::print aux_charge_${label}_na [expr {$settled * 1e9}] %.4f
+    spice::print aux_charge_${label}_last_na [expr {$last * 1e9}] %.4f
+    if {$least eq "" || $settled < $least} {
+        set least $settled
+    }
+}
+spice::print aux_charge_min_na [expr {$least * 1e9}] %.4f

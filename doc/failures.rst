@@ -175,6 +175,57 @@ A row that is still missed keeps its numbered attempts here.
    - Attempt 3: with the stand-in's shunt capacitance as plain capacitors
      the gap was 11.8 MHz at ss_cold and 47.4 MHz at ff_hot.
 
+4.6 Share of the tank that does not follow the MIM near 28% (row
+   ``tuning_gap``, still missed)
+   ``tuning`` reruns code 0 with every cap_mim_m3_1 at 1.10 times its corner
+   value, through a copy of the corner's capacitor parameters, and takes
+   the share from the two resonances. It reads 28.0% at tt (2594.1 and
+   2505.4 MHz), 27.8% at ss_cold and 28.8% at ff_hot, against the 40% that
+   a 12 MHz gap needs at the capacitor corners. The MIM-free share (device
+   capacitance behind the coupling MIMs, off switches, pads and wire
+   estimates) must grow before the bank can cover the spread.
+
+4.7 Transient current read as charging
+   A first hand run of VAUX held at 0.4 V (tt, 1 us) averaged +1.4 nA into
+   VAUX, falling to +0.5 nA at 1 us. A 4 us run showed that it decays with
+   a time constant near 0.9 us to +0.01 nA (within 0.02 nA of zero over the
+   last 0.8 us). The current is the charge that the carrier moves off the
+   MIM-coupled stage nodes, whose devices conduct picoamps, and it is the
+   same at 0.2, 0.4 and 0.6 V. Fix: ``aux`` averages three 200 ns windows
+   from 100 ns and extrapolates the settled value from their geometric
+   decay. From the 4 us run's own windows this reads -0.09 nA, within
+   0.1 nA of the long run. A relative tolerance of 1e-4 and 1e-5 gave the
+   same decay within 3% (0.519 and 0.530 nA at 0.91 us), so these runs use
+   1e-4.
+
+4.8 No charging current from the code-0 swing (stretch row
+   ``aux_charging``, missed)
+   The code-0 swing at 2.40 GHz is 0.112 V peak differential at tt (``aux``
+   hand run). The LVT cross-coupled stages see about 0.1 V of gate drive
+   and conduct picoamps, so ``aux`` reads CHARGE_FIGURES. Each
+   stage must gain 75 mV for eight stages to pass 0.6 V.
+
+   - Attempt 1: one LVT stage between held rails, driven by an ideal
+     0.1 V peak differential source through its own MIMs (hand runs, tt).
+     Its lower rail draws under 2 pA at 0 to 80 mV across the stage, and
+     its output still drifts after 3 us.
+   - Attempt 2: the NMOS pair as nfet_03v3_nvt (0.42/0.5 um) with 5/0.35 um
+     LVT PMOS. The stage settles within 300 ns and gives 1.6 nA at no drop
+     and -1.1 nA at 40 mV, but the native pair clamps the stage nodes to
+     the lower rail and leaks back, so the open-circuit gain is near 25 mV
+     a stage. A wider PMOS makes it worse (-6.4 nA at 40 mV with 20 um).
+   - Attempt 3: the NMOS pair as nfet_05v0_nvt (1/0.9 um) with 1/0.35 um
+     LVT PMOS. At tt it gains about 50 mV a stage (+0.41 nA at 40 mV,
+     -1.36 nA at 70 mV), so 0.6 V needs 12 to 16 stages. At ff_hot, from
+     the 0.07 V swing, it gains only 16 mV a stage (+24.7 nA at no drop,
+     -21.5 nA at 30 mV), which would take about 40 stages, each loading
+     the tank and moving the bank's centre.
+
+   With gate drive of two to three times nUT, no cross-coupled stage on
+   this kit switches well enough, so the block is kept as it was. A start
+   from code 0 at ff_hot needs more swing at cold start than the detuned
+   tank gives, which is an architecture question rather than a sizing one.
+
 5. Switches, guro_ctrl
 ----------------------
 

@@ -130,3 +130,16 @@ fails tank_mim_header_twice  {mim_case tests/cases/tank_header_twice.spice} "*on
 fails tank_mim_header_absent {mim_case tests/cases/tank_header_absent.spice} "*no such file*"
 fails tank_mim_header_unit   {tank::mim_header 1.0} "*moves nothing*"
 fails tank_mim_header_unset  {tank::mim_header 1.1} "*SIGNOFF_*not set*"
+
+#---- settled value from three windows -----------------------------------------
+# 1 nA decaying by half a window towards -0.2 nA: 0.3, -0.1 and -0.15 nA
+near  tank_extrapolate_decay   {tank::extrapolate 0.6e-9 0.2e-9 0.0} -0.2e-9 1e-9
+near  tank_extrapolate_rising  {tank::extrapolate -0.6e-9 -0.2e-9 0.0} 0.2e-9 1e-9
+# a ratio of 0.25: 1.0, 0.5, 0.375 gives 0.375 - 0.125 * 0.25 / 0.75
+near  tank_extrapolate_fast    {tank::extrapolate 1.0 0.5 0.375} 0.33333333 1e-6
+# no steady decay: the last mean stands
+near  tank_extrapolate_swing   {tank::extrapolate 1.0 0.5 0.8} 0.8 1e-12
+near  tank_extrapolate_growing {tank::extrapolate 1.0 1.5 2.5} 2.5 1e-12
+near  tank_extrapolate_flat    {tank::extrapolate 0.7 0.7 0.7} 0.7 1e-12
+fails tank_extrapolate_word    {tank::extrapolate 1.0 x 0.5} *holds*
+fails tank_extrapolate_short   {tank::extrapolate 1.0 0.5} "*wrong # args*"

@@ -362,6 +362,25 @@ proc tank::settled {table window} {
     return [expr {$sum / $count}]
 }
 
+# Settled value of a quantity that decays towards it, from its means over
+# three equal windows in a row. Where the changes shrink by a steady ratio
+# between 0 and 0.9, the remaining geometric series is added to the last
+# mean (Aitken's extrapolation); otherwise the last mean stands, since no
+# single decay can be read from the windows.
+proc tank::extrapolate {first second third} {
+    tank::numbers means [list $first $second $third] 3
+    set early [expr {$second - $first}]
+    set late [expr {$third - $second}]
+    if {$early == 0.0} {
+        return $third
+    }
+    set ratio [expr {$late / $early}]
+    if {$ratio <= 0.0 || $ratio >= 0.9} {
+        return $third
+    }
+    return [expr {$third + $late * $ratio / (1.0 - $ratio)}]
+}
+
 # First time the waveform rises through LEVEL, or "" when it never does
 proc tank::rising_crossing {table level} {
     lassign [tank::waveform $table] times values
