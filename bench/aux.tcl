@@ -122,18 +122,46 @@ proc clamp {} {
 }
 
 #---- runs ---------------------------------------------------------------------
+# "charging" as the argument runs the charging currents alone, as a bench of
+# their own, so that each part stays within one run's time-out.
+set part [expr {[llength $argv] ? [lindex $argv 0] : "start"}]
+if {$part ni {start charging}} {
+    puts stderr "aux: the part must be start or charging, not $part"
+    exit 1
+}
+
+if {$part eq "charging"} {
+    if {[catch {
+        set charges {}
+        foreach level $levels {
+            set means [charging $level 700e-9 3 200e-9]
+            dict set charges $level [list [tank::extrapolate {*}$means] [lindex $means end]]
+        }
+    } message]} {
+        puts stderr "aux: $message"
+        exit 1
+    }
+
+    set least ""
+    dict for {level values} $charges {
+        lassign $values settled last
+        set label [string map {. v} $level]
+        spice::print aux_charge_${label}_na [expr {$settled * 1e9}] %.4f
+        spice::print aux_charge_${label}_last_na [expr {$last * 1e9}] %.4f
+        if {$least eq "" || $settled < $least} {
+            set least $settled
+        }
+    }
+    spice::print aux_charge_min_na [expr {$least * 1e9}] %.4f
+    exit 0
+}
+
 if {[catch {
     set resonances [tank::resonances [tank::phase1] aux_codes]
     set code [tank::best_code $frequency $resonances]
     set straps {}
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend straps [expr {(($code >> $bit) & 1) ? "vaux" : "vss"}]
-    }
-
-    set charges {}
-    foreach level $levels {
-        set means [charging $level 700e-9 3 200e-9]
-        dict set charges $level [list [tank::extrapolate {*}$means] [lindex $means end]]
     }
 
     set clamp_v [clamp]
@@ -153,15 +181,3 @@ if {$crossing eq ""} {
     spice::print t_vaux_1v_us [expr {$crossing * 1e6}] %.3f
 }
 spice::print vaux_clamp_v_10ua $clamp_v %.4f
-
-set least ""
-dict for {level values} $charges {
-    lassign $values settled last
-    set label [string map {. v} $level]
-    spice::print aux_charge_${label}_na [expr {$settled * 1e9}] %.4f
-    spice::print aux_charge_${label}_last_na [expr {$last * 1e9}] %.4f
-    if {$least eq "" || $settled < $least} {
-        set least $settled
-    }
-}
-spice::print aux_charge_min_na [expr {$least * 1e9}] %.4f

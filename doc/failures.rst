@@ -226,6 +226,14 @@ A row that is still missed keeps its numbered attempts here.
    from code 0 at ff_hot needs more swing at cold start than the detuned
    tank gives, which is an architecture question rather than a sizing one.
 
+4.9 ``aux`` past its time-out
+   With the three charging runs added to the cold start and the clamp,
+   ``aux`` at ss_cold had not finished after the 30-minute time-out on a
+   loaded machine (``signoff sim``, 12 minutes of CPU by then, the 3 us
+   cold start still running). Fix: the charging currents are a bench of
+   their own, ``aux_charging`` (the same script with the argument
+   ``charging``), which also lets the two run side by side.
+
 5. Switches, guro_ctrl
 ----------------------
 
