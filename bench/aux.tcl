@@ -59,8 +59,8 @@ proc cold_start {name straps stop} {
 # windows that end at STOP; positive charges VAUX. Returns the averages.
 # The stage nodes are coupled through MIM and settle at picoamps, about 1 us
 # a time constant, so the settled current is extrapolated from the windows.
-# reltol is 1e-4 here: the held VAUX takes the integration error that lifts
-# a floating one, and 1e-4 and 1e-5 agree within 3%.
+# reltol is 1e-4, not the cold start's 1e-5: with VAUX held the two agree
+# within 3%, and 1e-4 takes about 40% less time.
 proc charging {level stop windows span} {
     global frequency period unpowered
     set name aux_charge_[string map {. p} $level]
