@@ -200,10 +200,13 @@ A row that is still missed keeps its numbered attempts here.
 
 4.8 No charging current from the code-0 swing (stretch row
    ``aux_charging``, missed)
-   The code-0 swing at 2.40 GHz is 0.112 V peak differential at tt (``aux``
-   hand run). The LVT cross-coupled stages see about 0.1 V of gate drive
-   and conduct picoamps, so ``aux`` reads CHARGE_FIGURES. Each
-   stage must gain 75 mV for eight stages to pass 0.6 V.
+   The code-0 swing at 2.40 GHz is 0.112 V peak differential at tt (hand
+   run). The LVT cross-coupled stages see about 0.1 V of gate drive and
+   conduct picoamps, and each stage must gain 75 mV for eight stages to
+   pass 0.6 V. ``aux_charging`` reads -0.044, -0.070 and -0.076 nA at 0.2,
+   0.4 and 0.6 V at tt, and -0.118, -0.176 and -0.560 nA at ff_hot. At
+   ss_cold, where code 0 resonates at 2458 MHz and the swing is larger, it
+   reads +1.72, +1.53 and +1.40 nA.
 
    - Attempt 1: one LVT stage between held rails, driven by an ideal
      0.1 V peak differential source through its own MIMs (hand runs, tt).
