@@ -42,8 +42,7 @@ proc amplitude_run {name settings} {
     }
     file delete -force $file
     spice::run $name $deck
-    lassign [spice::table $file 1] times values
-    return [envelope::cycles $times $values]
+    return [spice::table $file 1]
 }
 
 # The carrier is raised by a second sine in series with the loop on each
@@ -60,18 +59,21 @@ proc carrier_step {freq step db} {
         "bstepn antn rfn  v = $added * $wave"] \n]
 }
 
-# The overshoot of a response that was still moving before the step says
-# nothing about the loop, so it is left out and its row fails.
+# The overshoot of a response that was still moving before the step, or
+# that has not settled by the end, is measured against a wrong level, so it
+# is left out and its row fails.
 proc report {label response} {
     spice::print ${label}_initial [dict get $response initial]
     spice::print ${label}_final [dict get $response final]
     spice::print ${label}_ready [dict get $response ready] %d
-    if {[dict get $response ready]} {
-        spice::print ${label}_overshoot_pct [dict get $response overshoot_pct] %.2f
-    } else {
-        puts "${label}_overshoot_pct: not measured, the response had not settled before the step"
-    }
     spice::print ${label}_settled [dict get $response settled] %d
+    if {![dict get $response ready]} {
+        puts "${label}_overshoot_pct: not measured, the response had not settled before the step"
+    } elseif {![dict get $response settled]} {
+        puts "${label}_overshoot_pct: not measured, the response has not settled by the end of the run"
+    } else {
+        spice::print ${label}_overshoot_pct [dict get $response overshoot_pct] %.2f
+    }
 }
 
 if {[catch {
@@ -83,26 +85,47 @@ if {[catch {
     exit 1
 }
 
+# A run that fails stops the bench with an error once every loop has been
+# tried. A response that cannot be measured, such as an oscillation that
+# dies before the step, prints why and leaves its figures out, so that its
+# rows fail without voiding the other loops.
+proc measure {label table step basis} {
+    if {[catch {
+        lassign $table times values
+        if {$label ne "clamp"} {
+            lassign [envelope::cycles $times $values] times values
+            if {[lindex $times end] < $step} {
+                error "the oscillation stops at [format %.0f [expr {[lindex $times end] * 1e9}]] ns, before the step"
+            }
+        }
+        report $label [envelope::step_response $times $values $step $::band $basis]
+    } message]} {
+        puts "$label: not measured, $message"
+    }
+}
+
 #---- without carrier ----------------------------------------------------------
 if {[catch {
     set vc1 "pwl(0 0.52 $off_step 0.52 [expr {$off_step + 2e-9}] 0.54)"
-    lassign [amplitude_run stability_off [dict create frf $carrier rf_on 0 \
-                 kick 0.65m code $code vc1 $vc1 tstop $off_stop]] times amplitudes
-    report amp_off [envelope::step_response $times $amplitudes $off_step $band]
+    set table [amplitude_run stability_off [dict create frf $carrier rf_on 0 \
+                   kick 0.65m code $code vc1 $vc1 tstop $off_stop]]
 } message]} {
     puts "amp_off: $message"
     lappend failures amp_off
+} else {
+    measure amp_off $table $off_step final
 }
 
 #---- with carrier -------------------------------------------------------------
 if {[catch {
-    lassign [amplitude_run stability_on [dict create frf $carrier \
-                 prf_dbm [rf::power] code $code vc1 0.52 tstop $on_stop \
-                 extra [carrier_step $carrier $on_step $on_db]]] times amplitudes
-    report amp_on [envelope::step_response $times $amplitudes $on_step $band]
+    set table [amplitude_run stability_on [dict create frf $carrier \
+                   prf_dbm [rf::power] code $code vc1 0.52 tstop $on_stop \
+                   extra [carrier_step $carrier $on_step $on_db]]]
 } message]} {
     puts "amp_on: $message"
     lappend failures amp_on
+} else {
+    measure amp_on $table $on_step final
 }
 
 #---- VRECT clamp --------------------------------------------------------------
@@ -111,6 +134,8 @@ if {[catch {
 # 10 uA; the band is 2% of the step, since 2% of VRECT is far wider than
 # anything the step moves. A nodeset rather than an .ic sets the latch, since
 # an .ic would pull VMAX and with it VRECT away from the clamp's own level.
+# Without the nodeset on VRECT and VMAX the operating point fails at ss_cold
+# and ff_hot, and the run starts from 0.65 V.
 proc clamp_run {} {
     global clamp_step clamp_stop
     set dir [spice::workdir]
@@ -129,7 +154,7 @@ proc clamp_run {} {
     lappend deck "c2     vrect  0      1n"
     lappend deck "ifeed  0      vrect  pwl(0 10u $clamp_step 10u [expr {$clamp_step + 10e-9}] 12u)"
     lappend deck "xdut   vc1 vrect y1 y2 0 phase vmax guro_ctrl"
-    lappend deck ".nodeset v(xdut.q)=0 v(xdut.qb)=1.6"
+    lappend deck ".nodeset v(xdut.q)=0 v(xdut.qb)=1.65 v(vmax)=1.65 v(vrect)=1.65"
     lappend deck ".save v(vrect)"
     lappend deck ".control"
     lappend deck "tran 10n $clamp_stop 0 20n"
@@ -137,16 +162,20 @@ proc clamp_run {} {
     lappend deck ".endc"
     lappend deck ".end"
     file delete -force $file
-    spice::run stability_clamp [join $deck \n]
+    set log [spice::run stability_clamp [join $deck \n]]
+    if {[regexp -nocase {source stepping failed} $log]} {
+        error "no operating point, so the run does not start from the clamp's level"
+    }
     return [spice::table $file 1]
 }
 
 if {[catch {
-    lassign [clamp_run] times values
-    report clamp [envelope::step_response $times $values $clamp_step $band step]
+    set table [clamp_run]
 } message]} {
     puts "clamp: $message"
     lappend failures clamp
+} else {
+    measure clamp $table $clamp_step step
 }
 
 if {[llength $failures]} {
