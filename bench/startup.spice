@@ -43,23 +43,68 @@ tran 100n 116u uic
 let iref = @m.xguro.xref.xma.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran iref_final avg iref from=110u to=116u
 let settle = abs(iref / iref_final - 1) - 0.05
-meas tran t_ok when settle=0 cross=last
-meas tran vc1_ref_ok_v find v(vc1) at=t_ok
 let iref_na = iref_final * 1e9
 echo "iref_na = $&iref_na"
+* a core that has not started by the end settles on nothing
+if iref_final > 0.5n
+  meas tran t_ok when settle=0 cross=last
+  meas tran vc1_ref_ok_v find v(vc1) at=t_ok
+  echo "vc1_ref_ok_v = $&vc1_ref_ok_v"
+else
+  echo "reference not running at the end of the ramp"
+end
 
-* phase stands in for S1 until guro_ctrl lands: its first rise is the first close
-tran 100n 140u uic
+* First close: phase's first rise above half of VC1, counted from VC1 of
+* 0.3 V on. Below that the phase and the S1 gate drive sit within a few
+* thermal voltages of VSS, every node is a ratio of leakages and no switch
+* can close; a phase already above half of VC1 at 0.3 V counts as a close
+* at 0.3 V.
+tran 100n 200u uic
 let half = v(xguro.phase) - 0.5 * v(vc1)
-meas tran t_close when half=0 rise=1
-meas tran vc1_first_close_v find v(vc1) at=t_close
+meas tran t_arm when v(vc1)=0.3 rise=1
+meas tran half_arm find half at=t_arm
+if half_arm > 0
+  let vc1_first_close_v = 0.3
+else
+  let vc1_close = -1
+  meas tran t_close when half=0 rise=1 td=$&t_arm
+  meas tran vc1_close find v(vc1) at=t_close
+  let vc1_first_close_v = vc1_close
+end
+if vc1_first_close_v > 0
+  echo "vc1_first_close_v = $&vc1_first_close_v"
+else
+  echo "no first close within the run"
+end
 
 * The control draws 60 to 80 nA below VH, so C1 rises on the rest of the
 * 0.1 uA and takes a few ms to reach VH.
 alter ichg dc=0.1u
 tran 1u 4000u uic
 let half = v(xguro.phase) - 0.5 * v(vc1)
-meas tran t_close_slow when half=0 rise=1
-meas tran vc1_first_close_slow_v find v(vc1) at=t_close_slow
+let t_arm_slow = -1
+let half_arm_slow = 0
+meas tran t_arm_slow when v(vc1)=0.3 rise=1
+if t_arm_slow > 0
+  meas tran half_arm_slow find half at=t_arm_slow
+end
+let vc1_first_close_slow_v = -1
+if t_arm_slow < 0
+  echo "VC1 never reaches 0.3 V on 0.1 uA"
+else
+if half_arm_slow > 0
+  let vc1_first_close_slow_v = 0.3
+else
+  let vc1_close_slow = -1
+  meas tran t_close_slow when half=0 rise=1 td=$&t_arm_slow
+  meas tran vc1_close_slow find v(vc1) at=t_close_slow
+  let vc1_first_close_slow_v = vc1_close_slow
+end
+end
+if vc1_first_close_slow_v > 0
+  echo "vc1_first_close_slow_v = $&vc1_first_close_slow_v"
+else
+  echo "no first close on 0.1 uA within the run"
+end
 .endc
 .end

@@ -86,7 +86,7 @@ A row that is still missed keeps its numbered attempts here.
    (hand ramp of guro_ref and guro_comp, tt). A five times stronger vref
    pull-up (L from 20 to 4 um) moved vref's take-over down to about 0.33 V.
    With the real guro_ctrl loading ``phase``, ``startup`` at tt still shows
-   the first decision at a VC1 near 10 mV. The replacement (3.6 to 3.10)
+   the first decision at a VC1 near 10 mV. The replacement (3.6 and 3.11)
    holds the decision at Phase 1 until the reference reports that it runs.
 
 3.2 Start-up returns at high VC1 (row ``hysteresis``, still missed)
@@ -129,7 +129,148 @@ A row that is still missed keeps its numbered attempts here.
    ``ib1`` reaches 17.9 nA in Phase 2 at 0.52 V (``control``, tt) against
    the 100 nA first planned. guro_rect's own mirror now multiplies ``ib1``
    by 32 onto its replica, which holds the stage-1 pair near 38 uA idle at
-   tt (``oscillation``). The replacement gives 46.9 nA at tt (3.7).
+   tt (``oscillation``). The replacement gives 46.9 nA at tt (3.8).
+
+3.6 Replacement core: current set by a native self-cascode
+   The core was rebuilt around one defining element, a self-cascode of
+   nfet_05v0_nvt devices in moderate inversion whose middle node is held at
+   UT ln 8 by an LVT pair of one against eight units. The current then
+   follows the natives' specific current only: 5.16, 5.22 and 5.17 nA at
+   0, 27 and 70 C (hand run of the core, tt, VC1 0.60 V). The start-up is a
+   latch that releases once one mirror unit has pulled ``run`` high, and it
+   cannot return while the core runs. Attempts on the way (hand runs of the
+   core alone, VC1 ramped or stepped):
+
+   - Attempt 1: the tap device in the branch of the NMOS diode. The loop
+     gain then grows with the tap voltage, so the core stayed off at tt and
+     ss_cold (0.02 nA a branch) and ran away at ff_hot (7.7 uA at 0.89 V).
+     Fix: the tap device feeds the PMOS diode.
+   - Attempt 2: PMOS mirror at L = 2 um. The spread reached +26% between
+     0.44 and 0.79 V at ff_hot, where the PMOS diode sat at 35 mV and left
+     saturation. Fix: a denser diode (3 sq a branch), above 3 UT at ff_hot.
+   - Attempt 3: every device at L = 8 um. The spread fell to 15 to 19%, but
+     the core took 50 to 90 us to settle after it started, from the gate
+     capacitance at a few nA. Fix: PMOS at L = 4 um, the NMOS pair at
+     L = 2 um, and a native cascode on the pair's drains, which keeps the
+     spread at 8.9% at tt (``control``).
+
+3.7 Core below 0.52 V at ss_cold (row ``core_spread`` at ss_cold, still
+   missed)
+   The PMOS diode needs about 0.40 V at ss_cold to stay above 3 UT at
+   ff_hot, since the LVT PMOS threshold moves by about 0.32 V between the
+   two corners at equal density. With the cascode, the pair and the tap the
+   branch needs about 0.52 V, so at 0.45 V the core falls to 2.1 nA against
+   3.9 nA at 0.60 V (``control``, ss_cold: 2.10, 3.39, 3.88 and 4.20 nA
+   at 0.45, 0.52, 0.60 and 0.80 V, a spread of 45.9%). At tt and ff_hot
+   the spread is 8.9% and 4.8%.
+
+   - Attempt 1: twice the PMOS width. ``pbias`` rose only from 0.121 to
+     0.128 V at 0.52 V and the core still lost 47% at 0.45 V (hand run).
+   - Attempt 2: no cascode. The core still lost 48% at 0.45 V at ss_cold,
+     and the spread at tt grew to 11.6% (hand run).
+   - Attempt 3: a pair of one against four, for a smaller tap. The current
+     fell to 1.7 nA and the core took 130 us to settle (hand run, tt).
+
+3.8 Stage-1 bias over the corners
+   ``ib1`` is five core branches, switched on in Phase 2: 46.9 nA at tt,
+   27.9 nA at ss_cold and 76.5 nA at ff_hot at a VC1 of 0.52 V
+   (``control``), against plus or minus 30% of 50 nA planned. The spread is
+   that of the natives' specific current over process (9.6 to 15.4 nA of
+   total core current at 27 C, hand runs) rather than of temperature. In
+   Phase 1 it leaks 0.07 nA at tt and 8.1 nA at ff_hot. Not fixed.
+
+3.9 PMOS comparator pair at ff_hot
+   With the threshold near 0.1 V, a PMOS input pair over NMOS loads left
+   saturation at ff_hot (tail 0.32 V, loads 0.31 V) and the decision came
+   at a VC1 of 3.5 mV (hand ramp, ff_hot). Fix: a native NMOS pair with a
+   PMOS mirror load and an NMOS tail, whose gate-source drop spans about
+   -0.15 to 0.05 V over the corners. The divider was then sized from vref
+   (0.131 V at tt), so that the hysteresis segment gives 80 mV.
+
+3.10 Leakage of the comparator output at ff_hot
+   The 0.42/0.35 PMOS of the output inverter leaked 96 nA at ff_hot and the
+   comparator drew 133 nA in Phase 1 (hand runs). Fix: L = 0.5 um, 7 nA.
+
+3.11 False close after a fast rise of VC1
+   With VC1 rising at 15 and 30 mV/us, the comparator was released while
+   vref still settled below its value, and the decision was held by the
+   hysteresis at 0.528 V (hand ramp, tt) and at 0.60 V (``control`` with a
+   20 us ramp, ss_cold). Fix: vref is held at VC1 until ``ready``, the
+   release waits for a 0.1 pF node charged by one mirror unit, and a gentle
+   kick avoids a large overshoot of the core. The 30 mV/us ramp at ss_cold
+   then gives no false close (hand run).
+
+3.12 Divider lag
+   With MIMs of exactly 2.5 us/R the tap lagged 0.64 us on a 5 mV/us ramp
+   (``trim``, tt), from the capacitance of the 2 mm fixed segment to the
+   substrate. Fix: its MIM about 45% larger. The lag is now -0.08 to 0.23 us
+   at tt, -0.13 to 3.0 us at ss_cold (one sample) and 0.30 to 0.41 us at
+   ff_hot over 20 samples (``trim``).
+
+3.13 Untrimmed spread from mismatch
+   With a native pair of 8/1 and a native follower of 0.42/20 the untrimmed
+   VH spread with a sigma of 44.6 mV over 20 samples at tt, and one sample
+   needed code 7 (``trim``). Fix: a pair of 16/2 and a follower of 0.84/20
+   with a diode of 4/5; sigma 32.7 mV (``trim``, tt).
+
+3.14 Comparator delay (row ``phase2_entry``, at risk)
+   On a 5 mV/us ramp from 2 mV below the static VH, the decision comes
+   2.1 us after VC1 passes VH (hand run of guro_ref and guro_comp, tt),
+   against the 0.4 us planned. The first stage gains only about 12, so the
+   chain needs about 2 mV at vsense to turn.
+
+   - Attempt 1: a tail of six units (31 nA): 2.1 us.
+   - Attempt 2: loads of 2/0.5: the gain fell and the systematic offset
+     moved VH by 45 mV.
+   - Attempt 3: a native pair of 16/2 for less drain-induced drift: 2.4 us,
+     with more capacitance on vsense. Kept for the offset (3.13).
+
+3.15 Reference start-up (row ``reference_startup``, still missed)
+   The core needs about 0.47 V at tt and 0.52 V at ss_cold before it runs
+   (3.7), and after the kick it takes about 15 us to settle, so on a
+   5 mV/us ramp its current is within 5% of its final value only from
+   0.527 V at tt and 0.360 V at ff_hot; at ss_cold it has not started by
+   0.58 V (``startup``).
+
+   - Attempt 1: a kick of 0.42/1. The core started near 0.40 V at tt but
+     overshot to 2.3 times its value and settled only at 0.53 V.
+   - Attempt 2: a kick of 0.84/20 against a latch device of two 0.42/20 in
+     series: 0.533 V at tt, with a smaller overshoot.
+   - Attempt 3: a core with all devices at L = 2 um settles in about 7 us
+     but its spread is 16% at tt and 7% between 0.52 and 0.60 V, which
+     misses the same row by line drift (hand runs).
+
+3.16 First close on 0.1 uA (row ``first_close_slow``, still missed)
+   At 0.5 mV/us the decision first followed half of VC1 at 0.12 V, where the
+   output inverter has no gain. Fix: a native pull-down on the output, and
+   ``startup`` counts a decision from VC1 of 0.3 V on, since below that no
+   switch can close (a phase already high there counts as a close at
+   0.3 V). C1
+   then stalls near 0.48 V (``startup``, tt): the whole circuit draws about
+   96 nA at 0.45 V after a slow rise, of which about 65 nA is the control
+   and about 30 nA flows between guro_ctrl and guro_rect (hand runs with
+   either block removed), so 0.1 uA cannot lift C1 to VH within 4 ms.
+   After a fast rise to 0.48 V the same circuit draws 68 nA. At ss_cold
+   the draw is lower and the first close on 0.1 uA comes at 0.591 V.
+
+3.17 First close at ff_hot (row ``first_close`` at ff_hot, open)
+   At ff_hot the charge of 1 uA gives no Phase-2 decision within 200 us,
+   and 0.1 uA never lifts VC1 to 0.3 V (``startup``). The whole circuit
+   draws 372 nA from VC1 at 0.60 V in Phase 1 at ff_hot (``control``,
+   ``ic1_na``), of which the comparator takes 59 nA. The cause was not
+   traced.
+
+3.18 Carrier ripple on VC1 (hand run)
+   guro_ref and guro_comp at tt, code 4, VC1 held 0.5 mV below the static
+   VH (0.600 V against 0.6005 V, found between two held runs) and started
+   from the operating point, then 20 mV peak at 2.44 GHz on VC1 for 2 us
+   (5 ps steps). The decision stayed at Phase 1 (phase at most 1.8 mV), so
+   the carrier does not lower VH by 0.5 mV. Over the last 1 us the
+   comparator's first-stage output moved by the equivalent of 0.46 mV of
+   VC1 towards Phase 1 (from a held step of 0.5 mV without carrier), and
+   vsense less vref by -0.78 mV, which would raise VH by up to 3.6 mV if
+   it holds. The window is shorter than the settling of the core and the
+   first stage, so the upward shift is not shown below 1 mV.
 
 4. Tuning bank and auxiliary rectifier, guro_tune and guro_aux
 ---------------------------------------------------------------
