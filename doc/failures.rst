@@ -68,8 +68,11 @@ A row that is still missed keeps its numbered attempts here.
    - Attempt 1: the Phase-1 flag that closes the tail bypass was pulled up
      by 20 um of long PMOS against a third of ``ib1``. It stayed high in
      Phase 2, the bypass shorted the tail, and the tank decayed from 10 mV
-     (hand run of ``oscillation`` at tt, code 15, 50 nA). Fix: a 1:1 copy of
-     ``ib1`` pulls the flag down against 0.42/30 um of PMOS gated by Y1.
+     (hand run of ``oscillation`` at tt, code 15, 50 nA). A 1:1 copy of
+     ``ib1`` against 0.42/30 um of PMOS gated by Y1 still lost at ff_hot,
+     where the pull-up carries 43 nA against 35 nA of ``ib1`` and the flag sat
+     at 0.74 V (operating point, ff_hot). Fix: 0.42/80 um of pull-up, 16 nA
+     at ff_hot, which leaves the flag below 17 mV at every corner with 35 nA.
    - Attempt 2: a detector 1 um wide on ``vgn`` left ``vgn`` at 45 to 49 mV
      under the carrier and the pair drew 2.1 to 3.0 uA (hand runs of
      ``phase2``, tt, 2.40 and 2.44 GHz).
@@ -83,13 +86,13 @@ A row that is still missed keeps its numbered attempts here.
      Kept: detectors 6 um wide on ``vgn`` only.
 
 1.6 Tank collapse with the PMOS gates on their drains
-   With each stage-1 PMOS gate biased from its own drain through 400 kOhm,
+   With each stage-1 PMOS gate biased from its own drain through 520 kOhm,
    the tank rose to 0.91 V within 200 ns under the carrier and then fell to
    0.45 V within another 200 ns, where stage 2 ran backwards (-2.0 uA) and
    VRECT lost 2.0 uA (hand runs of ``phase2``, tt, 2.44 GHz, twice). Fix: the
-   gate sits at half the drain voltage through 1.4 MOhm over 1.4 MOhm, which
+   gate sits at half the drain voltage through 1.8 MOhm over 1.8 MOhm, which
    holds the high state (0.92 V) and adds about 15% to the pair's gain. The
-   divider costs about 0.2 uA from Y1. A divider of 2.1 or 2.8 MOhm a leg
+   divider costs about 0.2 uA from Y1. A divider of 2.7 or 3.6 MOhm a leg
    had not settled after 0.6 us (swing still rising by 6 to 10 mV every
    25 ns), so ``phase2`` could not have judged it within its run time.
 
@@ -114,8 +117,12 @@ A row that is still missed keeps its numbered attempts here.
    - Attempt 2: stage 2 of 1.6/3.2 um: draw 5.78 uA, 4.32 uA into VRECT.
    - Attempt 3: stage 2 of 1.4/2.8 um with the ``vgn`` feed halved: draw
      6.07 and 6.27 uA, 4.64 and 4.84 uA into VRECT at 2.44 and 2.40 GHz.
-     A larger stage 2 lowers the swing by more than it gains, so its
-     throughput peaks near this size (5.6 to 5.8 uA at tt).
+   - Attempt 4: with the narrow detectors of 1.9, stage 2 of 0.8/1.6,
+     1.3/2.6 and 2/4 um gave 4.2, 6.9 and 9.0 uA of throughput, draws of
+     4.7, 7.3 and 9.5 uA and 3.3, 6.0 and 8.1 uA into VRECT (hand runs, tt,
+     2.40 GHz, ``ib1`` of 50 nA from the bench). With 0.5 uA drawn beside
+     stage 2 and 0.9 uA lost on the VRECT side (load included), the two
+     rows leave stage 2 a window from about 5.4 to 5.5 uA. Kept: 1/2 um.
 
 1.8 Pair current for the oscillation row at a tap of 2.2
    The AC admittance of the circuit at the Phase-2 operating point (tt,
@@ -131,6 +138,57 @@ A row that is still missed keeps its numbered attempts here.
    0.68 V at 200 ns at code 15 (hand run). The added capacitance moved
    code 0 from 2.595 to 2.44 GHz, and the centring MIM shrank from 7.1 to
    5.9 um a plate to bring it back (AC, tt).
+
+1.9 Squegging of the amplitude loop without carrier
+   With detectors 4 um wide, ``oscillation`` at tt (``ib1`` of 50 nA from the
+   bench, 2.48 GHz, code 5) read 0.73 V at 100 ns, 0.70 V at 150 ns and
+   0.26 V at 200 ns: the detectors pull ``vgn`` down at microamps once the
+   swing passes the knee, but ``vgn`` recovers only at the 50 nA of its
+   feed into about 1 pF of gate nodes, so the pair stays cut long after the
+   swing has fallen. A 130 kOhm gate resistor in place of 260 kOhm, with
+   detectors 2 um wide, still fell to 0.35 V at 200 ns. Fix: detectors
+   0.84 um wide, which hold 0.74 V from 80 ns and 0.71 V at 200 ns (hand
+   runs, same conditions). The loop's settling over microseconds is left
+   to the stability bench.
+
+1.10 No oscillation at ss_cold and ff_hot (rows ``oscillation`` and
+   ``oscillation_ib1_low``, missed)
+   At ss_cold the pair idles at 20.7 uA with 50 nA of ``ib1`` and at
+   20.2 uA with 35 nA, against 57 uA at tt, and the tank decays from the
+   kick to below 1e-10 V at 200 ns at both band-edge codes (``oscillation``
+   through a copy of the bench with ``ib1`` fed from the bench). The current
+   no longer follows ``ib1``: at 0 C the slow PMOS need about 0.5 V of
+   source-gate drive for 10 uA a side, which VC1 of 0.52 V does not leave
+   above the NMOS and the tail (an estimate from the kit's device curves,
+   not a run of the pair). Not fixed. At ff_hot the pair idles at 54 uA and
+   the tank also decays, to 2e-9 V at 200 ns at codes 15 and 11, where the
+   bank's loss is largest.
+
+1.11 Phase-2 draw and output across the band (rows ``phase2_draw``,
+   ``phase2_output`` and ``pair_share``, missed)
+   With the final sizes and 50 nA of ``ib1`` from the bench, ``phase2`` at tt
+   gives the following figures (a copy of the bench that feeds ``ib1`` from
+   a source, run through ``signoff sim``).
+
+   ========== ==== ======= ======== ======= ======= ========
+   frequency  code swing   stage 2  pair    draw    output
+   ========== ==== ======= ======== ======= ======= ========
+   2.400 GHz  10   0.873 V 1.88 uA  3.22 uA 5.46 uA 0.98 uA
+   2.440 GHz  7    0.952 V 6.23 uA  0.30 uA 6.84 uA 5.32 uA
+   2.480 GHz  5    0.958 V 6.59 uA  0.33 uA 7.25 uA 5.68 uA
+   2.4392 GHz 8    0.797 V -0.42 uA 13.3 uA 13.8 uA -1.33 uA
+   ========== ==== ======= ======== ======= ======= ========
+
+   The swing follows the carrier's detuning from the best code's resonance
+   (the worst frequency lies midway between two codes), and stage 2's
+   throughput follows the swing, as in 1.7. Below about 0.9 V the narrow
+   detectors of 1.9 no
+   longer cut the pair, which then draws up to 13 uA. Detectors 2 um wide
+   cut it to 0.37 uA at the worst frequency (draw 1.1 uA, but 0.84 V of
+   swing and -0.17 uA into VRECT), and squeg without carrier (0.35 V at
+   200 ns and falling, hand runs). Not fixed: meeting both rows across the
+   band needs the stiff clamp of 1.7, so that the swing no longer follows
+   the carrier.
 
 2. Whole circuit
 ----------------

@@ -5,7 +5,7 @@
 
 *---- stage 1, capacitive tap --------------------------------------------------
 * 0.29 pF in series against 0.2 pF of MIM plus the pair's own capacitance
-* at s1p/s1n: tap ratio 2.2 at tt
+* at s1p/s1n: tap ratio 2.3 at tt
 xctp   rfp   s1p   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
 xctn   rfn   s1n   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
 xcsp   s1p   vss   sky130_fd_pr__cap_mim_m3_1  w=9.5  l=9.5
@@ -15,7 +15,7 @@ xcsn   s1n   vss   sky130_fd_pr__cap_mim_m3_1  w=9.5  l=9.5
 * Gates are coupled from the far tank pin and biased from vgn, drains sit on
 * the tap. Source and p-well (deep n-well) are the tail, so the pair has no
 * body effect. The antenna ties the pins at DC, so the pair cannot latch.
-* 40 um a side at L = 0.5: weak inversion at 25 uA a side. At L = 0.15 the
+* 40 um a side at L = 0.5: weak inversion at 28 uA a side. At L = 0.15 the
 * halo implant lifts the threshold by about 0.1 V.
 xm1p   s1p   g1p   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 xm1p2  s1p   g1p   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
@@ -28,17 +28,17 @@ xm1n4  s1n   g1n   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5  ad=2.9  
 * 0.3 pF against the pair's gates keeps 71% of the pin swing
 xcg1p  rfn   g1p   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
 xcg1n  rfp   g1n   sky130_fd_pr__cap_mim_m3_1  w=12 l=12
-* 200 kOhm keeps the bias corner below 10 MHz
+* 260 kOhm keeps the bias corner near 1 MHz
 xrg1p  g1p   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
 xrg1n  g1n   vgn   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=35
 
 *---- stage 1, PMOS pair -------------------------------------------------------
 * Each gate is coupled from the far pin and biased at half its own drain
-* voltage by 1.4 MOhm over 1.4 MOhm. The divider gives the pair about 0.15 V
+* voltage by 1.8 MOhm over 1.8 MOhm. The divider gives the pair about 0.15 V
 * more source-gate drive at VC1 of 0.52 V than a gate on its drain, and
 * under the carrier it keeps the tank in its high state: with the gate on
 * its drain the swing fell from 0.91 to 0.45 V after 375 ns.
-* 60 um a side carries the tail's 25 uA a side near weak inversion
+* 60 um a side carries the tail's 28 uA a side near weak inversion
 xm2p   s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xm2p2  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xm2p3  s1p   g2p   y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
@@ -109,8 +109,7 @@ xmd7   td6   tb    td7   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12
 xmd8   td7   tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *---- pair gate bias -----------------------------------------------------------
-* eight 0.42/0.5 in series against 40/0.5 a side: at rest the pair would
-* take about twice the tail's current, so the tail sets it
+* eight 0.42/0.5 in series fed with 50 nA hold vgn near 0.55 V at rest (tt)
 xmr1   vgn   vgn   gr1   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr2   gr1   vgn   gr2   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr3   gr2   vgn   gr3   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -119,28 +118,35 @@ xmr5   gr4   vgn   gr5   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12
 xmr6   gr5   vgn   gr6   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr7   gr6   vgn   gr7   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmr8   gr7   vgn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcvgn  vgn   vss   sky130_fd_pr__cap_mim_m3_1  w=6 l=6
 
 *---- amplitude regulation -----------------------------------------------------
 * The detectors' gates are coupled from the pins and rest at the ib1 input,
-* so at rest each carries 4/30 of ib1 (about 7 nA), and its average current
-* grows as I0(v/nUT) with the swing v at its gate. Once the two take the
-* whole 50 nA fed into vgn, vgn falls to VSS and the pair stops drawing.
-* Wider detectors load the tank: at 10 um the swing under the carrier fell
-* from 0.94 to 0.87 V.
+* so at rest each carries 0.84/30 of ib1 (about 1.4 nA), and its average
+* current grows as I0(v/nUT) with the swing v at its gate. Once the two take
+* the whole 50 nA fed into vgn, vgn falls to VSS and the pair stops drawing.
+* Wider detectors cut the pair too early and the envelope squegs: at 4 um
+* it fell from 0.73 to 0.26 V between 100 and 200 ns without carrier. They
+* also load the tank: at 10 um the swing under the carrier fell from 0.94
+* to 0.87 V.
 xcdp   rfp   dp    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
 xcdn   rfn   dn    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
 xrdp   dp    ib1   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
 xrdn   dn    ib1   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
-xmdp   vgn   dp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn   vgn   dn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp   vgn   dp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmdn   vgn   dn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 *---- Phase-1 flag -------------------------------------------------------------
-* p1 is pulled towards VMAX by 0.42/30 of PMOS gated by Y1 and down by a
-* 1:1 copy of ib1, so it is high only while ib1 is absent
+* p1 is pulled towards VMAX by 0.42/80 of PMOS gated by Y1 (16 nA at
+* ff_hot) and down by a 1:1 copy of ib1, so it is high only while ib1 is
+* absent. At 0.42/30 the pull-up beat 35 nA of ib1 at ff_hot.
 xmfu1  p1    y1    fu1   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfu2  fu1   y1    fu2   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu3  fu2   y1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu3  fu2   y1    fu3   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu4  fu3   y1    fu4   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu5  fu4   y1    fu5   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu6  fu5   y1    fu6   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu7  fu6   y1    fu7   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfu8  fu7   y1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfd1  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmfd2  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmfd3  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -152,13 +158,13 @@ xmfd6  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 
 * 0.3 pF coupling against about 30 fF of node keeps 90% of the tank swing
 xc2p   rfp   s2p   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
 xc2n   rfn   s2n   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
-* 0.8/1.6 um: about 5.5 uA from Y1 at 0.96 V of swing (tt). Stage 2's
-* throughput grows only as the 0.3 power of its width, because a larger
-* stage lowers the swing.
-xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* 1/2 um: 6.2 uA from Y1 at 0.95 V of swing (tt, 2.44 GHz). The throughput
+* follows the swing steeply (1.9 uA at 0.87 V), and the draw and output
+* rows leave it a window of about 0.1 uA.
+xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *---- reservoirs ---------------------------------------------------------------
 xcy1   y1    vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
