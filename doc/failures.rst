@@ -130,14 +130,18 @@ A row that is still missed keeps its numbered attempts here.
    at 49 uA, against about -200 uS of small-signal conductance that the
    large-signal budget asks for. Above that, headroom at VC1 of 0.52 V
    limits: with 30 um of PMOS a side and three times the ``ib1``, s1p fell
-   to 0.085 V and the conductance fell back to -71 uS. Wider devices (40 um of NMOS and 60 um
-   of PMOS a side), 0.3 pF gate coupling in place of 0.16 pF (the NMOS gates
-   then keep 71% of the pin swing, not 55%) and the PMOS gate divider raised
-   it to -179 uS at code 0 and -159 uS at code 15. With the final tail
-   (44 uA at rest, tt) the tank grows from the kick to 0.29 V at 150 ns and
-   0.68 V at 200 ns at code 15 (hand run). The added capacitance moved
-   code 0 from 2.595 to 2.44 GHz, and the centring MIM shrank from 7.1 to
-   5.9 um a plate to bring it back (AC, tt).
+   to 0.085 V and the conductance fell back to -71 uS. Wider devices (40 um
+   of NMOS and 60 um of PMOS a side), 0.3 pF of gate coupling in place of
+   0.16 pF (the NMOS gates then keep 71% of the pin swing, not 55%) and the
+   PMOS gate divider raised it to -179 uS at code 0 and -159 uS at code 15.
+   With the final sizes the pair idles at 57 uA and ``oscillation`` reads
+   0.69 V at 2.40 GHz (code 10) and 0.71 V at 2.48 GHz (code 5) at tt,
+   through a copy of the bench that feeds 50 nA of ``ib1`` from a source.
+   Through the present reference the pair idles at only 16 uA and the tank
+   decays to 5e-6 V (``oscillation``, tt), so the row waits for the
+   reference's 50 nA. The added capacitance moved code 0 from 2.595 to
+   2.44 GHz, and the centring MIM shrank from 7.1 to 5.9 um a plate to
+   bring it back (AC, tt).
 
 1.9 Squegging of the amplitude loop without carrier
    With detectors 4 um wide, ``oscillation`` at tt (``ib1`` of 50 nA from the
