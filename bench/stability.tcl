@@ -134,7 +134,7 @@ if {[catch {
 # 10 uA; the band is 2% of the step, since 2% of VRECT is far wider than
 # anything the step moves. A nodeset rather than an .ic sets the latch, since
 # an .ic would pull VMAX and with it VRECT away from the clamp's own level.
-# Without the nodeset on VRECT and VMAX the operating point fails at ss_cold
+# Without the nodeset on VRECT the operating point fails at ss_cold
 # and ff_hot, and the run starts from 0.65 V.
 proc clamp_run {} {
     global clamp_step clamp_stop
@@ -154,7 +154,7 @@ proc clamp_run {} {
     lappend deck "c2     vrect  0      1n"
     lappend deck "ifeed  0      vrect  pwl(0 10u $clamp_step 10u [expr {$clamp_step + 10e-9}] 12u)"
     lappend deck "xdut   vc1 vrect y1 y2 0 phase vmax guro_ctrl"
-    lappend deck ".nodeset v(xdut.q)=0 v(xdut.qb)=1.65 v(vmax)=1.65 v(vrect)=1.65"
+    lappend deck ".nodeset v(xdut.q)=0 v(xdut.qb)=1.6 v(vrect)=1.6"
     lappend deck ".save v(vrect)"
     lappend deck ".control"
     lappend deck "tran 10n $clamp_stop 0 20n"

@@ -242,8 +242,8 @@ A row that is still missed keeps its numbered attempts here.
    transient from an operating point that had failed (gmin and source
    stepping), so at ff_hot VRECT began at 0.65 V and climbed for 150 us,
    and the step read as a 0.94 V change with no overshoot. Fix: nodesets
-   on VRECT, VMAX and the latch, and a run whose operating point fails is
-   an error. The overshoot is also left out when the response had not
+   on VRECT and the latch, and a run whose operating point fails is an
+   error. The overshoot is also left out when the response had not
    settled before the step or by the end of the run, since it is then
    measured against a wrong level.
 
