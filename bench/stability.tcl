@@ -16,8 +16,8 @@ set on_stop    500e-9
 set on_db      1.0
 
 # clamp: 10 uA into C2, then 12 uA
-set clamp_step 20e-6
-set clamp_stop 220e-6
+set clamp_step 300e-6
+set clamp_stop 500e-6
 
 set band       0.02
 set failures   {}
@@ -130,12 +130,11 @@ if {[catch {
 
 #---- VRECT clamp --------------------------------------------------------------
 # guro_ctrl in Phase 1, VC1 held at 0.60 V, Y1 and Y2 loaded as the rectifier
-# loads them, VRECT on C2 alone. The operating point starts the clamp at
-# 10 uA; the band is 2% of the step, since 2% of VRECT is far wider than
-# anything the step moves. A nodeset rather than an .ic sets the latch, since
-# an .ic would pull VMAX and with it VRECT away from the clamp's own level.
-# Without the nodeset on VRECT the operating point fails at ss_cold
-# and ff_hot, and the run starts from 0.65 V.
+# loads them, VRECT on C2 alone. The band is 2% of the step, since 2% of
+# VRECT is far wider than anything the step moves. The operating point fails
+# at some corners whatever the nodesets, and then starts the run far from
+# the clamp, so VRECT and the latch are set by .ic near the clamp's level and
+# the loop is given 300 us to settle at 10 uA before the step.
 proc clamp_run {} {
     global clamp_step clamp_stop
     set dir [spice::workdir]
@@ -154,7 +153,7 @@ proc clamp_run {} {
     lappend deck "c2     vrect  0      1n"
     lappend deck "ifeed  0      vrect  pwl(0 10u $clamp_step 10u [expr {$clamp_step + 10e-9}] 12u)"
     lappend deck "xdut   vc1 vrect y1 y2 0 phase vmax guro_ctrl"
-    lappend deck ".nodeset v(xdut.q)=0 v(xdut.qb)=1.6 v(vrect)=1.6"
+    lappend deck ".ic v(xdut.q)=0 v(xdut.qb)=1.6 v(vrect)=1.6"
     lappend deck ".save v(vrect)"
     lappend deck ".control"
     lappend deck "tran 10n $clamp_stop 0 20n"

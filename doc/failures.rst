@@ -241,9 +241,11 @@ A row that is still missed keeps its numbered attempts here.
    The first ``stability`` runs at ss_cold and ff_hot started the clamp's
    transient from an operating point that had failed (gmin and source
    stepping), so at ff_hot VRECT began at 0.65 V and climbed for 150 us,
-   and the step read as a 0.94 V change with no overshoot. Fix: nodesets
-   on VRECT and the latch, and a run whose operating point fails is an
-   error. The overshoot is also left out when the response had not
+   and the step read as a 0.94 V change with no overshoot. Nodesets on
+   VRECT and the latch brought the operating point at two corners but not
+   at ff_hot in the bench run. Fix: VRECT and the latch are set by .ic
+   near the clamp's level, the loop settles for 300 us at 10 uA before the
+   step, and a run whose operating point fails is an error. The overshoot is also left out when the response had not
    settled before the step or by the end of the run, since it is then
    measured against a wrong level.
 
