@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := tuning phase1 phase2 oscillation trim control startup whole cycle \
-            switches aux stability
+            switches aux aux_charging stability
 SIGNOFF  := signoff
 RUN_TIME := about 12 minutes
 

@@ -9,8 +9,8 @@
 xrect  rfp rfn y1 y2 vss vmax ib1                          guro_rect
 xtune  rfp rfn t0 t1 t2 t3 vss                             guro_tune
 xaux   rfp rfn vaux vss                                    guro_aux
-xref   vc1 vss th0 th1 th2 phase vref vsense ibias ibref   guro_ref
-xcomp  vc1 vss vsense vref ibias decision                  guro_comp
+xref   vc1 vss th0 th1 th2 phase vref vsense ibias ibref ready guro_ref
+xcomp  vc1 vss vsense vref ibias ready decision            guro_comp
 xctrl  vc1 vrect y1 y2 vss phase vmax                      guro_ctrl
 cdecision decision vss 20f
 

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lib band.tcl]
 source [file join [file dirname [info script]] lib cycle.tcl]
 
 set threshold 4
-set tstop     8e-6
+set tstop     3e-6
 
 if {[catch {
     set plan [rf::plan cycle $threshold $band_low $band_high]

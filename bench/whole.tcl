@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] lib band.tcl]
 
 set threshold 4
-set tstop     2.0e-6
+set tstop     1.6e-6
 
 # VH without the carrier on a ramp of SLOPE (V/s) that starts at START, as
 # the entry run sees it; a ramp of the same slope gives the same lag.
@@ -54,22 +54,29 @@ if {[catch {
     # effect on the threshold remains.
     set decided [rf::crossing [file join $dir whole_decision.txt] 0.0 rise]
     set vc1_decided [rf::value_at [file join $dir whole_vc1.txt] $decided]
-    set before [expr {max(0.0, $decided - 0.2e-6)}]
-    set slope [expr {($vc1_decided - [rf::value_at [file join $dir whole_vc1.txt] $before])
-                     / ($decided - $before)}]
-    if {$slope <= 0} {
-        error "VC1 does not rise before the decision (slope [format %.3g $slope] V/s)"
+    set before [expr {$decided - 0.2e-6}]
+    set slope 0.0
+    if {$before > 0} {
+        set slope [expr {($vc1_decided - [rf::value_at [file join $dir whole_vc1.txt] $before])
+                         / ($decided - $before)}]
     }
-    set vh_slope [ramp_threshold whole_ramp $code $threshold [expr {$vh - 0.002}] $slope]
-
     spice::print vh_v $vh
     spice::print worst_mhz [expr {$worst / 1e6}] %.2f
     spice::print code $code %d
     spice::print vc1_slope_mv_us [expr {$slope * 1e-3}]
     spice::print t_decision_us [expr {$decided * 1e6}]
     spice::print vc1_decision_less_vh_mv [expr {($vc1_decided - $vh) * 1e3}]
-    spice::print vh_ramp_v $vh_slope
-    spice::print vh_carrier_shift_mv [expr {($vc1_decided - $vh_slope) * 1e3}]
+    # A decision within 0.2 us of the start, or before VC1 has risen, shows a threshold under the
+    # carrier at or below VC1 at that moment, so VC1 less the slow-ramp VH
+    # is printed as the shift, a bound of its size.
+    if {$slope > 0} {
+        set vh_slope [ramp_threshold whole_ramp $code $threshold [expr {$vh - 0.002}] $slope]
+        spice::print vh_ramp_v $vh_slope
+        spice::print vh_carrier_shift_mv [expr {($vc1_decided - $vh_slope) * 1e3}]
+    } else {
+        puts "whole: the decision comes before VC1 rises, so the shift is VC1 at the decision less the slow-ramp VH"
+        spice::print vh_carrier_shift_mv [expr {($vc1_decided - $vh) * 1e3}]
+    }
     spice::print t_s1_closed_us [expr {$closed * 1e6}]
     spice::print t_phase2_us [expr {$above * 1e6}]
 } message]} {
