@@ -21,9 +21,11 @@ set unpowered [join {
 
 #---- RF transient from 0 V ----------------------------------------------------
 # STRAPS lists, for t0 to t3, "vaux" or "vss": the level each pin is tied to
-# through 1 kOhm. Returns the time and VAUX columns. reltol is 1e-5 because
-# at the default the integration error alone lifts VAUX about five times
-# faster than a converged run (reltol 1e-6) does.
+# through 1 kOhm. Returns the time and VAUX columns. reltol is 1e-4 for the
+# CI time (38 minutes a corner at 1e-5): at that setting the integration
+# error alone lifts VAUX up to about five times faster than a converged run
+# (reltol 1e-6) does, so a figure is an upper bound, which still misses the
+# row's 1.2 V by a wide margin (GURO design failures, 2.5 and 4.3).
 proc cold_start {name straps stop} {
     global frequency period unpowered
     set dir [spice::workdir]
@@ -40,7 +42,7 @@ proc cold_start {name straps stop} {
         set level [lindex $straps $bit]
         lappend deck "rt$bit  [expr {$level eq "vaux" ? "vaux" : "0"}] t$bit 1k"
     }
-    lappend deck ".options reltol=1e-5"
+    lappend deck ".options reltol=1e-4"
     lappend deck ".save v(vaux)"
     lappend deck ".control"
     lappend deck "tran $step $stop 0 $step uic"
@@ -59,8 +61,8 @@ proc cold_start {name straps stop} {
 # windows that end at STOP; positive charges VAUX. Returns the averages.
 # The stage nodes are coupled through MIM and settle at picoamps, about 1 us
 # a time constant, so the settled current is extrapolated from the windows.
-# reltol is 1e-4, not the cold start's 1e-5: with VAUX held the two agree
-# within 3%, and 1e-4 takes about 40% less time.
+# reltol is 1e-4: with VAUX held, 1e-4 and 1e-5 agree within 3%, and 1e-4
+# takes about 40% less time.
 proc charging {level stop windows span} {
     global frequency period unpowered
     set name aux_charge_[string map {. p} $level]

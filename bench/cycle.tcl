@@ -5,7 +5,9 @@ source [file join [file dirname [info script]] lib band.tcl]
 source [file join [file dirname [info script]] lib cycle.tcl]
 
 set threshold 4
-set tstop     3e-6
+# 5 us: with a 3 us window Phase 2 ended at 2.13 us and the second entry
+# had not come by the window's end, so there was no whole cycle to judge
+set tstop     5e-6
 
 if {[catch {
     set plan [rf::plan cycle $threshold $band_low $band_high]

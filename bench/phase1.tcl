@@ -3,9 +3,9 @@
 #-------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib band.tcl]
 
-set tstop     1.2e-6
-set cycles    400
-
+# 0.6 us settles the tank and Y1, and 150 whole cycles are averaged after it
+set tstop     0.6e-6
+set cycles    150
 
 if {[catch {
     set resonances [tank::resonances [tank::phase1] phase1_codes]

@@ -33,17 +33,16 @@ The findings and their disposition are listed in the following table.
      - blocking
      - Stage 1 drains sit on a capacitive tap (series MIM against the node's
        own MIM), tap ratio near 2, so the tank swings about 1 V.
-     - ``phase2`` (``ic2_net_ua``, Y2 peak); ``tuning`` (``tap_ratio``)
+     - ``phase2`` (``ic2_net_ua``, stage-1 node peaks against Y1)
    * - F2
      - One stage-1 sizing cannot both oscillate at ss_cold and stay under
        6 uA at ff_hot, because the pair current moves by 300 to 1000 times
        when it is set by VC1 minus two thresholds.
      - blocking
-     - The pair's NMOS gate bias comes from a replica fed by ``ib1`` from the
-       reference, so the pair current is a mirror ratio. Detectors coupled
-       from the pins drain that bias once the swing passes about 0.7 V.
-     - ``oscillation`` (``pair_idle_ua``); ``phase2`` shares; loop stability
-       bench not built (pending)
+     - The pair's current flows through a tail that mirrors ``ib1`` from the
+       reference, and detectors on the pins cut the pair's gate bias as the
+       swing grows (see F12 and F14).
+     - ``oscillation`` (``pair_idle_ua``); ``phase2`` shares; ``stability``
    * - F3
      - The Phase-2 draw budget left out stage 2's throughput, which enters
        from Y1 and so from C1.
@@ -56,7 +55,7 @@ The findings and their disposition are listed in the following table.
      - blocking
      - ``guro_aux``, a small unloaded rectifier, gives VAUX from the first
        carrier cycles, and the board straps the trim pins to it.
-     - ``aux`` (``vaux_strapped_v``, ``vaux_code0_v``); ``make coldstart``
+     - ``aux`` (``vaux_strapped_v``); ``aux_charging``; ``make coldstart``
        (not built, pending)
    * - F5
      - The divider's RC lag (30 MOhm against its own substrate capacitance)
@@ -132,3 +131,172 @@ The findings and their disposition are listed in the following table.
        holds the Phase-1 loss from VRECT.
      - ``switches`` (``vrect_loss_phase1_na``, ``gate_charge_pc``); model
        not built (pending, with this rule)
+
+3. Review of the first cut
+--------------------------
+
+The first cut was read block by block, its CI run was repeated in a clean
+clone, and one copy was run with the stage-1 pair's bias removed. The plan
+was revised for the faults below, and a review of the revision added F25 to
+F27. The findings and their disposition are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F12
+     - No device bounds the stage-1 pair's current under the carrier: the
+       gates swing far above threshold at every peak, and Phase 2 drew
+       46.6 uA at tt, 13.8 at ss_cold and 112.9 at ff_hot.
+     - blocking
+     - The stage-1 NMOS sit on a tail that mirrors ``ib1`` 1600 to 1, and
+       detectors on the pins pull the pair's gate bias down as the swing
+       grows. Open: below about 0.9 V of swing the detectors do not cut
+       the pair, which draws 13.3 uA at tt at the worst frequency.
+     - ``phase2`` at every corner (``pair_share_ua``, project row
+       ``phase2_pair_share``)
+   * - F13
+     - Stage 2's throughput moves with corner and frequency far more than
+       the 0.8 uA that the draw and output rows leave between them, while
+       the tank's amplitude is free.
+     - blocking
+     - Tap ratio raised to 2.3 and stage 2 reduced to 1/2 um. Open: the
+       stage-1 nodes never fall below VSS at this tap, so stage 1 returns
+       nothing into C1 and the swing follows the carrier's detuning.
+     - ``phase2`` (tank peak swing, stage-1 return, stage-2 share at each
+       frequency and corner)
+   * - F14
+     - The pair's bias is a voltage copied from a replica fed by an
+       undefined ``ib1``, so the pair idles at 3.7 uA at ss_cold and 180 uA
+       at ff_hot and the tank does not grow at either.
+     - blocking
+     - The pair's current is a fixed mirror ratio of ``ib1``, and ``ib1``
+       comes from a core set by one element. The pair idles at 55 uA at
+       tt; at ss_cold it no longer follows ``ib1`` at 0.52 V of headroom
+       (open).
+     - ``oscillation`` (``pair_idle_ua``) and ``control`` (``ib1``) at
+       every corner
+   * - F15
+     - ``oscillation`` ran at code 8 only, while the band edges at the
+       outer corners use codes near 0 and 15.
+     - risk
+     - ``oscillation`` runs at the best codes of both band edges from its
+       own AC run and prints the least envelope.
+     - ``oscillation``, two runs a corner
+   * - F16
+     - The reference core had no defining element: it drifted with VC1, did
+       not start at ss_cold, and its start-up returned near 0.72 V.
+     - blocking
+     - Native self-cascode core, start-up latched off once the core runs,
+       ``ready`` that holds the decision at Phase 1 until about 10 us
+       later. Open: the core needs 0.47 V at tt and 0.52 V at ss_cold.
+     - ``startup`` (``vc1_ref_ok_v``, ``vc1_first_close_v``); ``control``
+       (core current at 0.45 to 0.80 V, project row ``core_spread``)
+   * - F17
+     - VL did not work, so the whole circuit never returned to Phase 1.
+     - blocking
+     - The hysteresis comes only from the divider segment that the phase
+       shorts; the comparator has none of its own. ``trim`` gives 57 to
+       117 mV over 20 samples at each corner.
+     - ``trim`` (``hyst_mv`` with mismatch); ``cycle`` at tt
+   * - F18
+     - The divider's compensation MIMs passed the carrier's ripple on VC1
+       to the comparator, so the decision came 28 ns after a preset 2 mV
+       below VH.
+     - blocking
+     - The control sees VC1 through 100 kOhm and 1 pF (0.1 us). Open: the
+       comparator's 2.1 us delay makes the decision come at once from the
+       preset, so the carrier's own effect is not yet shown.
+     - ``whole`` (``vh_carrier_shift_mv``, project row
+       ``vh_carrier_shift``)
+   * - F19
+     - The bank's range missed the tank's spread: 22.4 MHz gap at ss_cold
+       and 56.2 MHz at ff_hot.
+     - blocking
+     - Not fixed: the share of the tank that does not follow the MIM is
+       28%, against about 40% needed.
+     - ``tuning`` at every corner (code 0 and code 15 resonance, largest
+       in-band step)
+   * - F20
+     - At ff_hot and 2.40 GHz from 0 V, code 0 leaves the tank swinging
+       65 to 80 mV and VAUX never rises.
+     - blocking
+     - Not fixed: ``guro_aux``'s least charging current is -0.019 nA at
+       tt, +0.049 nA at ss_cold and -0.485 nA at ff_hot (``signoff run`` of
+       this revision); a single-stage redesign was judged out of reach at
+       ff_hot with this topology.
+     - ``aux`` (charging current at VAUX of 0.2, 0.4 and 0.6 V); model's
+       cold start (pending)
+   * - F21
+     - Matched devices copied with ``m=`` share one mismatch draw.
+     - risk
+     - Every matched device in the reference, comparator and stage 1 is a
+       repeated instance; ``guro_tune`` keeps ``m=`` on its bank
+       switches, whose mismatch does not matter.
+     - ``trim`` and ``oscillation_mismatch`` with mismatch
+   * - F22
+     - The RF figures were not shown to converge: a ``guro_aux`` run moved
+       five times between relative tolerances of 1e-3 and 1e-5.
+     - risk
+     - Not done: the ``aux`` runs use a relative tolerance of 1e-4, where
+       the cold-start figure is an upper bound; the other RF benches run at
+       the default.
+     - ``make convergence`` (pending)
+   * - F23
+     - ``cycle`` stopped with an error where Phase 2 outlasted its window,
+       and CI ran 34 to 36 minutes.
+     - risk
+     - ``cycle`` prints the timeline and takes the gain over a whole cycle,
+       or over its window where Phase 2 holds throughout, and says which;
+       a window that ends in Phase 1 after an exit is an error. Its window
+       is 5 us. Open: at tt Phase 2 ends at 2.13 us and no second entry
+       comes (GURO design failures, 2.7); ``signoff run`` took 32 minutes on 8 cores.
+     - ``cycle`` at tt; CI wall time printed by ``.ci/run``
+   * - F24
+     - The amplitude loop and the VRECT clamp are feedback loops without a
+       stability bench.
+     - risk
+     - ``stability`` steps the amplitude loop with the carrier off and on
+       and the VRECT clamp on 1 nF. Open: the amplitude loop does not
+       settle without the carrier and the clamp rings (damping ratio near
+       0.17 at tt).
+     - ``stability`` (project rows of overshoot and settling)
+   * - F25
+     - A regulated tail blocks stage 1's return into C1 near the clamp, so
+       stage 2 takes the carrier's surplus (20 to 29 uA drawn).
+     - blocking
+     - The tail's gate stays biased under the carrier, so a return passes
+       it backwards with 1.3 to 2.4 mV of drop, and a Phase-1 flag closes
+       a bypass across the tail while ``ib1`` is absent.
+     - ``phase2`` (tail node minimum, stage-1 return); ``stability`` with
+       the carrier on
+   * - F26
+     - The oscillation budget used small-signal conductance, while a
+       weak-inversion pair compresses to about half of it at 0.3 V.
+     - blocking
+     - Pair sized from the AC admittance at the Phase-2 operating point:
+       -179 uS at code 0 and -159 uS at code 15 at tt; gates coupled
+       through 0.3 pF keep 71% of the pin swing.
+     - ``oscillation`` (envelope at 100, 150 and 200 ns; ss_cold run with
+       ``ib1`` 30% low)
+   * - F27
+     - The kit's MIM spreads 13 to 16%, so a tank that follows it cannot
+       meet the tuning row at both outer corners.
+     - blocking
+     - ``tuning`` reruns code 0 with every MIM 10% larger and prints the
+       share that does not follow: 38.0 to 38.4% over the corners with the
+       final rectifier, and ``tuning_gap`` is met at every corner (10.34,
+       11.93 and 10.97 MHz, ``signoff run`` of this revision).
+     - ``tuning`` (share of the tank that does not follow the MIM)
+   * - F28
+     - With the pair's bias removed, the tank held only 0.76 to 0.93 V in
+       Phase 2 and stage 2 ran backwards at two of three frequencies.
+     - blocking
+     - Tap ratio 2.3; the tank holds 0.80 to 0.96 V at tt. Open: no stiff
+       clamp (see F13).
+     - ``phase2`` (tank peak swing, stage-1 node peaks against Y1)

@@ -186,8 +186,7 @@ A row that is still missed keeps its numbered attempts here.
    The swing follows the carrier's detuning from the best code's resonance
    (the worst frequency lies midway between two codes), and stage 2's
    throughput follows the swing, as in 1.7. Below about 0.9 V the narrow
-   detectors of 1.9 no
-   longer cut the pair, which then draws up to 13 uA. Detectors 2 um wide
+   detectors of 1.9 no longer cut the pair, which then draws up to 13 uA. Detectors 2 um wide
    cut it to 0.37 uA at the worst frequency (draw 1.1 uA, but 0.84 V of
    swing and -0.17 uA into VRECT), and squeg without carrier (0.35 V at
    200 ns and falling, hand runs). Not fixed: meeting both rows across the
@@ -216,6 +215,69 @@ A row that is still missed keeps its numbered attempts here.
    threshold under the carrier lies more than 2 mV below the ramp's VH.
    At ff_hot S1 does not close within 2 us. Not fixed; it follows the
    reference and comparator (section 3).
+
+2.4 Immediate decision with the rebuilt control (rows ``phase2_entry`` and
+   ``vh_carrier_shift``, open)
+   With the rebuilt reference and comparator the slow no-carrier ramp
+   (1.33 mV/us) finds VH at 0.610 V at tt, and from the preset 2 mV below it
+   the decision comes 3.8 ns after the start, before the carrier has risen
+   (``whole``, tt, integration run of the three branches). The comparator
+   decides about 2.1 us after its threshold is passed (3.14), so the ramp
+   reads VH about 2.8 mV above the static threshold and the preset already
+   lies above it. ``whole`` now prints VC1 at the decision less the
+   no-carrier VH as ``vh_carrier_shift_mv``: from a ramp of the entry run's
+   own slope where VC1 rises for 0.2 us before the decision, and otherwise
+   as the bound of VC1 at the decision less the slow-ramp VH (-2 mV here).
+   Not fixed; it needs a faster comparator.
+
+2.5 Run time of the whole-circuit benches
+   The 2 us entry run of ``whole`` took 8.5 minutes of one core on the
+   first cut and 19 minutes with the rebuilt blocks, about 200000 steps of
+   10 ps at 5.7 ms each (``whole``, tt, on a machine shared with three other
+   runs). The CI run of the previous revision took 83 minutes on 8 cores:
+   ``phase1`` at tt passed its 30-minute time-out with three 1.2 us runs,
+   and ``aux`` took 38 minutes a corner at a relative tolerance of 1e-5.
+   Fix: ``whole`` stops its entry run at 1.6 us; ``phase1`` runs 0.6 us and
+   averages the last 150 cycles (13.05 against 13.27 uA at 2.40 GHz, tt,
+   hand runs of both lengths); ``aux`` runs its cold start at 1e-4, where the
+   figure is an upper bound (4.3). ``signoff run`` of this revision then
+   took 32 minutes on 8 cores and about 230 minutes of CPU. Not fixed for
+   a 2-core machine: that is about 115 minutes before the installs and the
+   tests, at CI's 120-minute bound.
+
+2.6 Operating point read as singular (``whole`` at ss_cold and ff_hot)
+   At ss_cold and ff_hot the no-carrier VH ramp's operating point met a
+   singular matrix in ngspice's dynamic gmin stepping (nodes ``dp`` of the
+   amplitude detector and ``vsense`` of the divider); ngspice then reached
+   the operating point by true gmin stepping and ran the whole transient,
+   but the bench's log check took any singular matrix as an error, so
+   ``phase2_entry`` and ``vh_carrier_shift`` had no value there (CI run).
+   Fix: the log check passes a singular matrix only where, in the same run
+   of notes and warnings, a stepping starts after it and completes; one in
+   the transient itself, or one after which no stepping completes, is still
+   an error (tests ``spice_check_*``). ``whole`` then reads VH at 0.5986 V
+   at ss_cold and 0.6181 V at ff_hot.
+
+2.7 No charge into C1 after the first Phase 2 (row ``cycle_gain``, missed)
+   ``cycle`` at tt, 5 us from 2 mV below VH at the worst frequency
+   (2431.87 MHz, code 7): Phase 2 holds to 2.13 us while VC1 falls from
+   0.608 to 0.487 V, about 2.1 us past the threshold that VL sets, because
+   of the comparator's delay (3.14). VRECT rises from 1.2000 to 1.2038 V by
+   1 us and falls back to 1.2024 V at the exit as VC1 sinks below what
+   stage 2 needs. After the exit VC1 rises by 5 mV in 0.3 us and then stays
+   near 0.492 V to 5 us, so no second entry comes (``signoff run``).
+   From a Phase-1 preset at VC1 of 0.49 V with Y1 near VSS the same circuit
+   charges C1 at 13 uA, its swing 0.85 to 0.89 V (hand run, tt, 0.8 us).
+   With Y1 preset to VC1, as Phase 2 leaves it through S1, stage 2 sits
+   between two rails at 0.49 V and clamps the tank: the swing falls to
+   0.42 V and C1 gains nothing while Y1 discharges to about 0.23 V, and
+   only after about 0.9 us does the swing recover to 0.88 V and C1 charge
+   at about 60 mV/us (hand runs, tt, Y2 preset to 1.2 or 0.49 V, 0.8 and
+   3 us). In the ``cycle`` run the stall lasts at least 2.9 us; that run
+   saves only VC1, VRECT and the decision, so why it does not end there is
+   not yet known. Not fixed: Y1 must be brought below VC1 at the exit, or
+   the exit must come before VC1 has fallen so far, which needs the faster
+   comparator of 2.4.
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------
@@ -427,8 +489,11 @@ A row that is still missed keeps its numbered attempts here.
    At ngspice's default tolerance, integration error alone lifted VAUX
    about five times too fast (0.057, 0.044, 0.0315, 0.010 and 0.0124 V at
    1 us for a relative tolerance of 1e-3, 3e-4, 1e-4, 1e-5 and 1e-6, hand
-   runs of ``aux`` at tt). Fix: the ``aux`` transients run at 1e-5. The
-   other RF benches still run at the default and stand as an open item.
+   runs of ``aux`` at tt). Fix: the ``aux`` transients ran at 1e-5. For
+   CI's time (2.5) the cold start now runs at 1e-4, where its figure is an
+   upper bound, up to three times the converged one at 1 us; ``vaux_strapped``
+   misses its 1.2 V by far even so (0.0027 V at tt). The other RF benches
+   still run at the default and stand as an open item.
 
 4.4 VAUX does not start from the code-0 swing (row ``vaux_strapped``,
    still missed)
@@ -445,7 +510,7 @@ A row that is still missed keeps its numbered attempts here.
      0.029, 0.39, 1.20 and 1.62 V for 0.5, 0.7, 0.85 and 1.0 V peak
      differential (hand runs, tt, 1 us).
 
-4.5 Tuning gap at ss_cold and ff_hot (row ``tuning_gap``, still missed)
+4.5 Tuning gap at ss_cold and ff_hot (row ``tuning_gap``, met since 4.6)
    The tank capacitance spreads wider than the bank's range, because the
    MOS share does not fall with the MIM at the fast corner and the off
    switches leak at 70 C (CI run: 22.4 MHz at ss_cold, 56.2 MHz at
@@ -459,7 +524,7 @@ A row that is still missed keeps its numbered attempts here.
      the gap was 11.8 MHz at ss_cold and 47.4 MHz at ff_hot.
 
 4.6 Share of the tank that does not follow the MIM near 28% (row
-   ``tuning_gap``, still missed)
+   ``tuning_gap``, met with the final rectifier)
    ``tuning`` reruns code 0 with every cap_mim_m3_1 at 1.10 times its corner
    value, through a copy of the corner's capacitor parameters, and takes
    the share from the two resonances. It reads 28.0% at tt (2594.1 and
@@ -467,6 +532,10 @@ A row that is still missed keeps its numbered attempts here.
    a 12 MHz gap needs at the capacitor corners. The MIM-free share (device
    capacitance behind the coupling MIMs, off switches, pads and wire
    estimates) must grow before the bank can cover the spread.
+   With the final rectifier (the wider pair and its 0.3 pF gate coupling,
+   1.8) the share reads 38.4% at tt, 38.0% at ss_cold and 38.4% at ff_hot,
+   and ``tuning_gap`` is met at every corner: 10.34, 11.93 and 10.97 MHz
+   (``signoff run`` of this revision).
 
 4.7 Transient current read as charging
    A first hand run of VAUX held at 0.4 V (tt, 1 us) averaged +1.4 nA into

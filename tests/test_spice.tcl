@@ -9,3 +9,10 @@ fails spice_figure_missing {spice::figure [spice::figures "x = 1\n"] y} *missing
 near  spice_table_column   {lindex [lindex [spice::table tests/cases/table_two.txt 2] 2] 1} -3.0 1e-9
 fails spice_table_garbled  {spice::table tests/cases/table_garbled.txt 1} *holds*
 fails spice_table_absent   {spice::table tests/cases/no_such_table.txt 1} "*no table*"
+# A singular matrix met on the way to an operating point that a later
+# stepping reaches passes; one where no stepping completes, or one met in
+# the transient itself, fails.
+same  spice_check_op_recovered {spice::check t [read [open tests/cases/spice_op_recovered.log]]} ""
+fails spice_check_op_failed    {spice::check t [read [open tests/cases/spice_op_failed.log]]} "*singular matrix*"
+fails spice_check_tran         {spice::check t [read [open tests/cases/spice_tran_singular.log]]} "*singular matrix*"
+fails spice_check_error        {spice::check t "Note: x\nError: no such node\n"} "*no such node*"

@@ -51,18 +51,7 @@ proc spice::run {name text {must {}}} {
     if {$status} {
         error "spice: ngspice failed on $name.sp ($message)"
     }
-    foreach pattern {
-        {(?n)^\s*Error[: ]}
-        {(?in)^.*fatal.*$}
-        {(?in)timestep too small}
-        {(?in)singular matrix}
-        {(?in)simulation\(s\) aborted}
-        {(?in)no such vector}
-    } {
-        if {[regexp $pattern $output line]} {
-            error "spice: $name.sp: [string trim $line]"
-        }
-    }
+    spice::check $name $output
     foreach measure $must {
         if {[regexp "(?in)^\\s*$measure\\s*=\\s*failed" $output]
             || [regexp "(?in)measure.*$measure.*failed" $output]} {
@@ -70,6 +59,47 @@ proc spice::run {name text {must {}}} {
         }
     }
     return $output
+}
+
+#---- log check ----------------------------------------------------------------
+# Any ngspice error in the log OUTPUT of NAME.sp is an error. A singular
+# matrix that ngspice meets while it steps gmin or the sources towards the
+# operating point is part of that search when, in the same run of notes
+# and warnings, a stepping starts after it and completes; anywhere else, or
+# where no stepping completes, it is an error.
+proc spice::check {name output} {
+    set kept {}
+    set held {}
+    set stepping 0
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*note:.*stepping completed} $line] && $stepping} {
+            set held {}
+            set stepping 0
+        } elseif {[regexp -nocase {^\s*note: starting .*stepping} $line]} {
+            set stepping [expr {[llength $held] > 0}]
+        } elseif {[regexp -nocase {^\s*warning: singular matrix} $line]} {
+            lappend held $line
+            continue
+        } elseif {![regexp -nocase {^\s*(note:|warning:|$)} $line]} {
+            set kept [concat $kept $held]
+            set held {}
+            set stepping 0
+        }
+        lappend kept $line
+    }
+    set body [join [concat $kept $held] \n]
+    foreach pattern {
+        {(?n)^\s*Error[: ].*$}
+        {(?in)^.*fatal.*$}
+        {(?in)timestep too small}
+        {(?in)singular matrix}
+        {(?in)simulation\(s\) aborted}
+        {(?in)no such vector}
+    } {
+        if {[regexp $pattern $body line]} {
+            error "spice: $name.sp: [string trim $line]"
+        }
+    }
 }
 
 #---- results ------------------------------------------------------------------

@@ -10,9 +10,12 @@ whose cross-coupled pair then oscillates with the antenna and lets the second
 stage lift VRECT (C2, 1 nF, off chip, beside a 1.8 MOhm load). Below VL
 (0.52 V) the circuit returns to Phase 1.
 
-This is a first cut of the whole circuit as schematic transistors. It has no
-layout, no Verilog-A model and no datasheet yet, and several rows of the
-specification are still missed (section 3).
+This revision is the whole circuit as schematic transistors. The stage-1 pair
+runs from a tail that mirrors the reference's `ib1` under an amplitude
+regulation loop, and the reference and comparator were rebuilt around a
+core whose current is set by one element. There is no layout, no Verilog-A
+model and no datasheet yet, and several rows of the specification are still
+missed (section 3).
 
 ## 1. Block diagram
 
@@ -47,38 +50,42 @@ The IP's pins are listed in the following table.
 ## 3. Results
 
 Every locked row of the specification is listed below with its limit. All
-figures are from the schematic (no layout is extracted yet) and were made by
-the CI run (`bash .ci/run`, which calls `make check`) in a fresh clone; the
-table that signoff writes is build/signoff/guro/spec/table.md. A row that is
-missed stands in `signoff/pending` with its reason, and `doc/failures.rst`
+figures are from the schematic (no layout is extracted yet) and come from
+`signoff run signoff/guro.toml` on this revision, the run that CI repeats
+(`bash .ci/run`, which calls `make check`); the table that signoff writes is
+build/signoff/guro/spec/table.md. The `whole` figures at ss_cold and ff_hot
+come from `signoff sim signoff/guro.toml whole` at those corners, after the
+repair of the bench's log check (GURO design failures, 2.6). A row that is
+missed stands in `signoff/pending` with its reason, and GURO design failures (`doc/failures.rst`)
 keeps the attempts.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `phase1_charge` | at least 1.0 uA | 4.06 | 0.56 (missed) | -0.83 (missed) |
-| `phase2_draw` | at most 6.0 uA | 46.6 (missed) | 13.8 (missed) | 112.9 (missed) |
-| `phase2_output` | at least 4.5 uA | -5.10 (missed) | -1.35 (missed) | -17.9 (missed) |
-| `oscillation` | at least 0.3 V | 0.523 | 5e-9 (missed) | 6e-10 (missed) |
-| `tuning_gap` | at most 12 MHz | 10.4 | 22.4 (missed) | 56.2 (missed) |
-| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.5725 to 0.607 | 18 of 20 not measured | 0.512 to 0.639, 5 of 20 not measured |
-| `hysteresis` | 50 to 120 mV, 20 samples | -171 to 150 (missed) | 18 of 20 not measured | -233 to 72 (missed) |
-| `vh_untrimmed (printed)` | 3 sigma | 0.512 to 0.603 (range) | not measured | 0.512 to 0.607 (range) |
-| `control_current` | at most 200 nA, tt only | 36.4 |  |  |
-| `comparator_current` | at most 100 nA, tt only | 8.66 |  |  |
-| `phase2_entry` | at most 1.5 us | 0.028 (not a valid entry, see pending) | not measured | not measured |
-| `cycle_gain` | at least 0 mV, tt only | not measured (no return to Phase 1) |  |  |
-| `reference_startup` | at most 0.50 V | 0.547 (missed) | 0.503 (missed) | 0.344 |
+| `phase1_charge` | at least 1.0 uA | 12.9 | 9.0 | 0.43 (missed) |
+| `phase2_draw` | at most 6.0 uA | 7.33 (missed) | 29.9 (missed) | 1.52 |
+| `phase2_output` | at least 4.5 uA | 0.09 (missed) | -1.23 (missed) | -4.78 (missed) |
+| `oscillation` | at least 0.3 V | 0.699 | 2.6e-8 (missed) | 1.2e-4 (missed) |
+| `tuning_gap` | at most 12 MHz | 10.34 | 11.93 | 10.97 |
+| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.581 to 0.609 | 0.588 to 0.616 | 0.585 to 0.615 |
+| `hysteresis` | 50 to 120 mV, 20 samples | 78.8 to 99.1 | 79.4 to 116.8 | 57.1 to 82.5 |
+| `vh_untrimmed (printed)` | mean and 3 sigma, no limit | 0.524 to 0.720 | 0.510 to 0.712 | 0.508 to 0.776 |
+| `control_current` | at most 200 nA, tt only | 75.4 |  |  |
+| `comparator_current` | at most 100 nA, tt only | 29.6 |  |  |
+| `phase2_entry` | at most 1.5 us | 0.033 (not a real entry, see below) | 0.098 (not a real entry) | 0.063 (not a real entry) |
+| `cycle_gain` | at least 0 mV, tt only | no value: no second entry within 5 us (missed) |  |  |
+| `reference_startup` | at most 0.50 V | 0.505 (missed) | core not running (missed) | 0.308 |
 | `model_holds` | at least 1.2 V | no model yet | no model yet | no model yet |
 | `model_agreement` | at most 15 % | no model yet | no model yet | no model yet |
-| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | 0.009 | -0.020 | -1.13 |
+| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | -0.096 (missed) | -0.044 (missed) | -0.069 (missed) |
 | `cold_start (stretch)` | at most 2 ms, model | no model yet |  |  |
 
-The project adds rows of its own for the switch block, the auxiliary
-rectifier, the first decision and the stage-1 pair, listed in the following
-table from the same CI run.
+The project adds rows of its own for the whole circuit, the switch block,
+the control, the auxiliary rectifier, the stage-1 pair and the loops, listed
+in the following table from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| `vh_carrier_shift` | -1 to 1 mV | -2.03 (missed) | -2.03 (missed) | -2.10 (missed) |
 | `switches_bbm_s2_s1` | at least 0 ns | 7.67 | 9.69 | 6.38 |
 | `switches_bbm_s2_s3` | at least 0 ns | 5.99 | 7.28 | 5.12 |
 | `switches_bbm_s3_s2` | at least 0 ns | 12.6 | 17.2 | 9.17 |
@@ -86,22 +93,43 @@ table from the same CI run.
 | `vrect_clamp_leakage` | at most 20 nA | 0.41 | 0.04 | 5.74 |
 | `vrect_loss_phase1` | at most 20 nA | 0.56 | 0.08 | 15.5 |
 | `switches_powerup` | 1 | 1 | 1 | 1 |
-| `first_close` | at least 0.56 V | 0.011 (missed) | 0.359 (missed) | 0.0001 (missed) |
-| `first_close_slow` | at least 0.56 V | 0.001 (missed) | 0.127 (missed) | 0.00003 (missed) |
-| `vaux_strapped` | at least 1.2 V | 0.006 (missed) | 0.018 (missed) | 0.012 (missed) |
+| `core_spread` | at most 20 % | 8.9 | 45.9 (missed) | 4.8 |
+| `first_close` | at least 0.56 V | 0.618 | 0.618 | no close (missed) |
+| `first_close_slow` | at least 0.56 V | no close (missed) | 0.591 | VC1 below 0.3 V (missed) |
+| `vaux_strapped` | at least 1.2 V | 0.0027 (missed) | 0.0008 (missed) | 0.0094 (missed) |
 | `vaux_clamp` | at most 1.95 V | 1.772 | 1.928 | 1.548 |
-| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 3 of 5 missed |  |  |
-| `oscillation_typical` | at least 0.3 V, tt | 0.523 |  |  |
+| `aux_charge_least (stretch)` | at least 0 nA | -0.019 (missed) | 0.049 | -0.485 (missed) |
+| `pair_share` | at most 0.8 uA | 0.34 | 29.6 (missed) | 0.52 |
+| `oscillation_ib1_low` | at least 0.3 V, ss_cold | | 3.8e-9 (missed) | |
+| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 0.689 to 0.739 |  |  |
+| `oscillation_typical` | at least 0.3 V, tt | 0.699 |  |  |
+| `amplitude_loop_settles` | 1 | 0 (missed) | 0 (missed) | 0 (missed) |
+| `amplitude_loop_overshoot` | at most 30 % | not settled (missed) | not settled (missed) | not settled (missed) |
+| `amplitude_loop_carrier_settles` | 1 | 1 | 0 (missed) | 1 |
+| `amplitude_loop_carrier_overshoot` | at most 30 % | 37.4 (missed) | not settled (missed) | 69.3 (missed) |
+| `vrect_clamp_settles` | 1 | 1 | 0 (missed) | 1 |
+| `vrect_clamp_overshoot` | at most 30 % | not settled before the step (missed) | not settled (missed) | 4.2 |
 
 Notes on the figures:
 
-- The RF benches (`phase1`, `phase2`, `whole`, `cycle`) run at ngspice's
-  default tolerance. A cold-start run of the auxiliary rectifier moved by a
-  factor of five between a relative tolerance of 1e-3 and 1e-5, so these
-  figures are not shown to be converged; this stands in `signoff/pending`.
-- The stage-1 pair's bias comes from `ib1` of the reference, which is not
-  yet defined over the corners (see `doc/failures.rst`), so the oscillation
-  fails at ss_cold (pair idle 3.7 uA) and at ff_hot (pair idle 180 uA).
+- The RF benches other than `aux` run at ngspice's default tolerance and
+  are not yet shown to be converged; this stands in `signoff/pending`.
+  `aux` runs at a relative tolerance of 1e-4, where its cold-start figure
+  is an upper bound (GURO design failures, 4.3).
+- `phase2_entry` reads a few tens of ns at every corner because the
+  decision comes at once from the preset. That is not a real entry: the
+  comparator decides about 2.1 us after its threshold is passed, so the
+  slow ramp that finds VH reads it above the static threshold and the
+  preset 2 mV below it already lies above that threshold. The row
+  `vh_carrier_shift` shows it.
+- `cycle` runs the whole circuit at tt from 2 mV below VH at the worst
+  frequency (2431.87 MHz, code 7) for 5 us. Phase 2 holds to 2.13 us while
+  VC1 falls to 0.487 V and VRECT rises from 1.2000 to 1.2024 V; after the
+  exit VC1 stays near 0.492 V, so no second entry comes and the row has no
+  value (GURO design failures, 2.7).
+- `first_close` and `first_close_slow` count a decision only once VC1 has
+  reached 0.3 V, since below that no switch can close; a phase that is
+  already high at 0.3 V counts as a close at 0.3 V.
 
 ## 4. Use
 
@@ -109,21 +137,27 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under
 `$PDK_ROOT`, ngspice 45 and `signoff`:
 
 ```
-make run      # the whole circuit at tt over one Phase-2 to Phase-2 cycle
+make run      # the whole circuit at tt over one cycle or its window, about 20 minutes
 bash .ci/run  # installs what is missing, runs make check, prints the open items
 ```
 
-`make check` runs the project's own tests (`tclsh tests/run.tcl`) and then
-`signoff run` on every configuration in `signoff/`. `make tt`, `make ss_cold`
-and `make ff_hot` run every bench at one corner.
+`make run` prints the phase timeline and its figures (VH, the Phase-2 entry,
+the exit and VL where the cycle completes, VRECT at each event and
+`vc2_gain_mv`), or the one-line reason that the run stopped. `make check`
+runs the project's own tests (`tclsh tests/run.tcl`) and then `signoff run`
+on every configuration in `signoff/`. `make tt`, `make ss_cold` and
+`make ff_hot` run every bench at one corner.
 
 `signoff` is the project's sign-off tool and is required. Only a run whose
 last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failure stands in `signoff/pending`. The locked limits in
 `signoff/guro.limits.toml` are a copy of the lock and are never edited here.
 
-The longest single run is the `cycle` bench (whole circuit, 8 us of RF at
-the typical corner, about 19 minutes of one core in the CI run).
+The longest single run is the `cycle` bench (the whole circuit, 5 us of RF
+at the typical corner, 20 minutes of one core in the signoff run of this
+revision). The whole `signoff run` took 32 minutes on 8 cores and about
+230 minutes of CPU; on 2 cores that is close to CI's 120-minute bound, which
+stands in `signoff/pending`.
 
 GURO contains no synthesisable logic. The phase decision, the level shifters
 and the trim switches are transistor-level and run below 0.6 V, where the
