@@ -273,11 +273,34 @@ A row that is still missed keeps its numbered attempts here.
    0.42 V and C1 gains nothing while Y1 discharges to about 0.23 V, and
    only after about 0.9 us does the swing recover to 0.88 V and C1 charge
    at about 60 mV/us (hand runs, tt, Y2 preset to 1.2 or 0.49 V, 0.8 and
-   3 us). In the ``cycle`` run the stall lasts at least 2.9 us; that run
-   saves only VC1, VRECT and the decision, so why it does not end there is
-   not yet known. Not fixed: Y1 must be brought below VC1 at the exit, or
-   the exit must come before VC1 has fallen so far, which needs the faster
-   comparator of 2.4.
+   3 us). In the ``cycle`` run the stall lasts at least 2.9 us. A rerun of
+   its deck from 1.9 to 3 us with more nodes saved (hand run) shows why:
+   at 1.9 us, still in Phase 2 with VC1 at 0.488 V, ``ib1`` has stopped
+   (its node at 0.06 V), so the Phase-1 flag is high and the tail is
+   bypassed, and the swing has fallen to 0.39 V. After the exit S2 brings
+   Y2 from 1.20 to 0.49 V within 0.3 us, while Y1 falls only from 0.488 to
+   0.431 V in 0.8 us and the swing stays at 0.32 to 0.35 V.
+
+   The worst frequency lies midway between two codes' resonances, so the
+   run's outcome depends on which of the two the plan picks. With one more
+   pair of small devices on Y1 (attempt 1) the plan moved to 2430.48 MHz
+   and code 8; Phase 2 then drew VC1 down to 0.402 V by the exit at
+   2.01 us, VRECT fell from 1.2000 to 1.1996 V, and C1 charged again from
+   2.5 us at about 56 mV/us (0.539 V at 5 us), still with no second entry
+   within the window (``signoff sim``, tt). The same deck with the previous
+   guro_ctrl gave the same VC1 within 0.5 mV at 3 us (hand run), so the
+   difference comes from the code, not from attempt 1's devices.
+
+   - Attempt 1: two NMOS of 1/0.15 um in series from Y1 to VSS in
+     guro_ctrl, gated by the S1 gate and by the slow copy of the S3 gate,
+     to drain Y1 in a pulse of about 10 ns at each Phase-1 entry. With the
+     code-7 deck of the CI run VC1 still stays at 0.4927 V from 2.5 to
+     3.2 us (hand run, tt); whether the pulse fires was not checked. Not
+     kept.
+
+   Not fixed: the exit must come before VC1 falls below the level at
+   which ``ib1`` stops, which needs the faster comparator of 2.4, and
+   Phase 1 must restart from a swing of 0.3 to 0.4 V with Y1 near VC1.
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------
