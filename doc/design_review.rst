@@ -255,7 +255,7 @@ F27. The findings and their disposition are listed in the following table.
        or over its window where Phase 2 holds throughout, and says which;
        a window that ends in Phase 1 after an exit is an error. Its window
        is 5 us. Open: at tt Phase 2 ends at 2.13 us and no second entry
-       comes (GURO design failures, 2.7); ``signoff run`` took 32 minutes on 8 cores.
+       comes (GURO design failures, 2.7); the CI run took 37 minutes on 8 cores.
      - ``cycle`` at tt; CI wall time printed by ``.ci/run``
    * - F24
      - The amplitude loop and the VRECT clamp are feedback loops without a

@@ -241,9 +241,10 @@ A row that is still missed keeps its numbered attempts here.
    averages the last 150 cycles (13.05 against 13.27 uA at 2.40 GHz, tt,
    hand runs of both lengths); ``aux`` runs its cold start at 1e-4, where the
    figure is an upper bound (4.3). ``signoff run`` of this revision then
-   took 32 minutes on 8 cores and about 230 minutes of CPU. Not fixed for
-   a 2-core machine: that is about 115 minutes before the installs and the
-   tests, at CI's 120-minute bound.
+   took 32 minutes on 8 cores, and the CI run, where ``whole`` also runs in
+   full at ss_cold and ff_hot (2.6), took 37 minutes and about 265 minutes
+   of CPU. Not fixed for a 2-core machine: that is about 130 minutes, over
+   CI's 120-minute bound.
 
 2.6 Operating point read as singular (``whole`` at ss_cold and ff_hot)
    At ss_cold and ff_hot the no-carrier VH ramp's operating point met a

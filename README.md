@@ -154,10 +154,10 @@ failure stands in `signoff/pending`. The locked limits in
 `signoff/guro.limits.toml` are a copy of the lock and are never edited here.
 
 The longest single run is the `cycle` bench (the whole circuit, 5 us of RF
-at the typical corner, 20 minutes of one core in the signoff run of this
-revision). The whole `signoff run` took 32 minutes on 8 cores and about
-230 minutes of CPU; on 2 cores that is close to CI's 120-minute bound, which
-stands in `signoff/pending`.
+at the typical corner, 22 minutes of one core in the CI run of this
+revision's benches). That CI run took 37 minutes on 8 cores, 36 of them in
+`signoff run`, and about 265 minutes of CPU; on 2 cores that is about 130
+minutes, over CI's 120-minute bound, which stands in `signoff/pending`.
 
 GURO contains no synthesisable logic. The phase decision, the level shifters
 and the trim switches are transistor-level and run below 0.6 V, where the
