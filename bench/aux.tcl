@@ -21,12 +21,11 @@ set unpowered [join {
 
 #---- RF transient from 0 V ----------------------------------------------------
 # STRAPS lists, for t0 to t3, "vaux" or "vss": the level each pin is tied to
-# through 1 kOhm. Returns the time and VAUX columns. reltol is 1e-4 for the
-# CI time (38 minutes a corner at 1e-5): at that setting the integration
-# error alone lifts VAUX up to about five times faster than a converged run
-# (reltol 1e-6) does, so a figure is an upper bound, which still misses the
-# row's 1.2 V by a wide margin (GURO design failures, 2.5 and 4.3).
-proc cold_start {name straps stop} {
+# through 1 kOhm, RELTOL the relative tolerance. Returns the time and VAUX
+# columns. At a loose tolerance the integration error alone lifts VAUX up to
+# about five times faster than a converged run (reltol 1e-6) does, so a
+# figure read at 1e-4 is an upper bound (GURO design failures, 4.3).
+proc cold_start {name straps stop reltol} {
     global frequency period unpowered
     set dir [spice::workdir]
     set step [expr {$period / 40.0}]
@@ -42,7 +41,7 @@ proc cold_start {name straps stop} {
         set level [lindex $straps $bit]
         lappend deck "rt$bit  [expr {$level eq "vaux" ? "vaux" : "0"}] t$bit 1k"
     }
-    lappend deck ".options reltol=1e-4"
+    lappend deck ".options reltol=$reltol"
     lappend deck ".save v(vaux)"
     lappend deck ".control"
     lappend deck "tran $step $stop 0 $step uic"
@@ -167,7 +166,15 @@ if {[catch {
     }
 
     set clamp_v [clamp]
-    set strapped [cold_start aux_strapped $straps 3e-6]
+    # A miss read on the upper bound at 1e-4 is a miss; a level that reaches
+    # the 1.2 V the block benches assume is read again at 1e-5 (38 minutes a
+    # corner, against 11 at 1e-4), and that figure stands.
+    set reltol 1e-4
+    set strapped [cold_start aux_strapped $straps 3e-6 $reltol]
+    if {[tank::settled $strapped 10e-9] >= 1.2} {
+        set reltol 1e-5
+        set strapped [cold_start aux_strapped_fine $straps 3e-6 $reltol]
+    }
 } message]} {
     puts stderr "aux: $message"
     exit 1
@@ -175,6 +182,7 @@ if {[catch {
 
 #---- figures ------------------------------------------------------------------
 spice::print code_2400 $code %d
+spice::print vaux_strapped_reltol $reltol %g
 spice::print vaux_strapped_v [tank::settled $strapped 10e-9] %.4f
 set crossing [tank::rising_crossing $strapped 1.0]
 if {$crossing eq ""} {

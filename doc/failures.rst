@@ -515,8 +515,10 @@ A row that is still missed keeps its numbered attempts here.
    1 us for a relative tolerance of 1e-3, 3e-4, 1e-4, 1e-5 and 1e-6, hand
    runs of ``aux`` at tt). Fix: the ``aux`` transients ran at 1e-5. For
    CI's time (2.5) the cold start now runs at 1e-4, where its figure is an
-   upper bound, up to three times the converged one at 1 us; ``vaux_strapped``
-   misses its 1.2 V by far even so (0.0027 V at tt). The other RF benches
+   upper bound, up to three times the converged one at 1 us: a miss read
+   there is a miss (0.0027 V at tt against 1.2 V), and a level that reaches
+   1.2 V is read again at 1e-5, and that figure stands. The bench prints
+   the tolerance of its figure (``vaux_strapped_reltol``). The other RF benches
    still run at the default and stand as an open item.
 
 4.4 VAUX does not start from the code-0 swing (row ``vaux_strapped``,
