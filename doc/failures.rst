@@ -193,6 +193,79 @@ A row that is still missed keeps its numbered attempts here.
    band needs the stiff clamp of 1.7, so that the swing no longer follows
    the carrier.
 
+1.12 A separate clamp into Y1 for Phase 2 (rows ``phase2_draw``,
+   ``phase2_output`` and ``pair_share``; design review F25, F28)
+   Fix: a tail-less complementary cross-coupled clamp rectifier from VSS
+   into Y1 on its own tap (NMOS 10 um and PMOS 15 um a node at L = 0.35,
+   8 um series MIM, no shunt MIM), stage 2 of 1.4/2.8 um behind 0.4 pF of
+   coupling, and the centring MIM of ``guro_tune`` from 5.9 to 5.5 um. The
+   clamp holds the tank at 0.92 to 0.93 V at every band frequency and
+   returns about 3 uA net into C1 (inferred from the control share of
+   -2.6 to -3.0 uA, against about 0.35 uA of control before); stage 2
+   then passes 6.8 to 7.3 uA, and ``phase2`` at tt meets all three rows:
+
+   ========== ==== ======= ======== ======= ======= ========
+   frequency  code swing   stage 2  pair    draw    output
+   ========== ==== ======= ======== ======= ======= ========
+   2.400 GHz  9    0.927 V 7.14 uA  0.41 uA 4.69 uA 6.22 uA
+   2.440 GHz  7    0.929 V 7.27 uA  0.48 uA 4.79 uA 6.34 uA
+   2.480 GHz  5    0.928 V 7.15 uA  0.59 uA 4.87 uA 6.23 uA
+   2.4295 GHz 7    0.922 V 6.81 uA  0.25 uA 4.49 uA 5.92 uA
+   ========== ==== ======= ======== ======= ======= ========
+
+   ``oscillation`` reads 0.699 V and ``tuning_gap`` 10.21, 11.97 and
+   7.69 MHz at tt, ss_cold and ff_hot, with 41.2 to 41.3% of the tank not
+   following the MIM. Runs are ``signoff sim`` at tt unless marked as
+   hand runs (the bench's decks rerun with ``ngspice``; the early ones
+   through the CI decks, whose codes assume the old tank).
+
+   - Attempt 1: clamp with a 9.5 um tap and stage 2 of 1/2 um, plus a
+     small inverter (0.42/1 um) from ``vgn`` that lifts the bottom of the
+     stage-1 PMOS gate dividers from VSS to Y1 under the carrier, to cut
+     stage 1's loss (hand runs). At 2.44 GHz: 0.918 V, stage 2 4.40 uA,
+     pair 1.13 uA, clamp return 10.0 uA, draw -3.49 uA, output 3.50 uA.
+     At the worst frequency the swing reached 0.94 V at 160 ns, then fell
+     to 0.36 V by 400 ns while the stage-1 nodes rose towards Y1.
+   - Attempt 2: the inverter alone, without the clamp: the tank fell to
+     0.38 V at the worst frequency (stage 2 -0.73 uA, output -1.69 uA).
+     With a stronger inverter (PMOS 2/0.35 um) beside the clamp it fell to
+     0.39 and 0.40 V even at 2.44 GHz (near its code's resonance). Turning
+     the stage-1 PMOS off under the carrier drops the tank into a low state;
+     a likely cause is the change of the large PMOS's gate capacitance,
+     seen through its 0.3 pF coupling, which moves the tank's resonance
+     away from the code that the bench chose from its AC run (not shown by
+     a run). Not used: stage 1 stays as it was.
+   - Attempt 3: clamp alone, 9.5 um tap, stage 2 of 1/2 um (hand runs):
+     0.91 to 0.92 V, stage 2 4.1 to 4.8 uA, draw -4.0 to -4.6 uA, output
+     3.2 to 3.9 uA. The clamp holds the swing and the draw, but the swing
+     is too low for stage 2.
+   - Attempt 4: stage 2 of 1.6/3.2 um (0.3 pF coupling, 9.5 um tap,
+     centring 5.3 um): 0.86 to 0.89 V at 2.40, 2.44 and 2.48 GHz, stage 2
+     2.4 to 4.4 uA, output 1.6 to 3.5 uA; at the worst frequency (2431.31
+     MHz, code 7) the tank fell to 0.48 V and stage 2 ran backwards
+     (-1.87 uA, output -2.40 uA). The swing rose to 0.95 V by 100 ns and
+     then sank as the stage-1 nodes drifted up, as in attempt 1.
+   - Attempt 5: stage 2 of 1.4/2.8 um, centring 5.5 um: 0.88 to 0.91 V,
+     output 2.25 to 4.45 uA, pair share up to 1.25 uA at 2.48 GHz, where
+     the low swing releases the amplitude loop. The worst frequency (8 MHz
+     below its code) now held the highest swing: with the clamp, the tank
+     under the carrier appears to resonate below its AC resonance.
+   - Attempt 6: stage 2's coupling from 0.3 to 0.4 pF: 0.45 uA more at
+     0.89 V (hand run, 2.40 GHz). With a 9 um tap: 0.90 to 0.91 V, output
+     3.99 to 5.26 uA, pair share 0.98 uA at 2.48 GHz, draw at most 0.94 uA.
+   - Attempt 7: a smaller clamp (NMOS 5 um, PMOS 10 um a node, 7.2 um tap):
+     at 2.48 GHz output 3.79 uA and pair share 1.29 uA; the clamp's size
+     was kept.
+   - Attempt 8: taps of 8.5 and 8 um: all three rows met. At 8.5 um draw
+     at most 2.73 uA, output at least 5.20 uA, pair share 0.74 uA; at
+     8 um draw at most 4.87 uA, output at least 5.92 uA, pair share
+     0.59 uA. Kept: 8 um, for the pair share's margin.
+
+   The swing is now held near 0.92 V, below the 0.95 to 1.1 V of the
+   budget, and stage 1's PMOS still take most of the carrier's surplus
+   (its nodes reach Y1 + 40 mV); the clamp's knee, not its stiffness, sets
+   the swing. The draw leaves 1.1 uA of margin at tt.
+
 2. Whole circuit
 ----------------
 

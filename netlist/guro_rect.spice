@@ -155,16 +155,56 @@ xmfd5  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 
 xmfd6  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 *---- stage 2 ------------------------------------------------------------------
-* 0.3 pF coupling against about 30 fF of node keeps 90% of the tank swing
-xc2p   rfp   s2p   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
-xc2n   rfn   s2n   sky130_fd_pr__cap_mim_m3_1  w=11.5 l=11.5
-* 1/2 um: 6.2 uA from Y1 at 0.95 V of swing (tt, 2.44 GHz). The throughput
-* follows the swing steeply (1.9 uA at 0.87 V), and the draw and output
-* rows leave it a window of about 0.1 uA.
-xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.4 pF coupling against about 35 fF of node keeps about 92% of the tank
+* swing (estimate); with 0.3 pF the same devices gave 0.45 uA less at
+* 0.89 V (hand run, tt, 2.40 GHz)
+xc2p   rfp   s2p   sky130_fd_pr__cap_mim_m3_1  w=14 l=14
+xc2n   rfn   s2n   sky130_fd_pr__cap_mim_m3_1  w=14 l=14
+* 1.4/2.8 um: 6.8 to 7.3 uA from Y1 at the clamped swing of 0.92 to 0.93 V
+* (tt, all four phase2 frequencies). The throughput follows the swing
+* steeply (about 65 uA/V), so its surplus over the output row is paid back
+* into C1 by the clamp below, not by a narrow device window. At 1.6/3.2 um
+* (with 0.3 pF of coupling and a 9.5 um clamp tap) the tank fell into a
+* low state near 0.48 V at the worst frequency.
+xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35 ad=0.81 as=0.81 pd=6.18 ps=6.18
+
+*---- clamp rectifier ----------------------------------------------------------
+* Tail-less complementary cross-coupled rectifier from VSS into Y1 (C1 in
+* Phase 2, design review F25, F28) on its own capacitive tap. It holds the
+* tank where stage 2 passes about 7 uA and returns the carrier's surplus
+* into C1 (about 3 uA net at tt), which keeps the draw below 6 uA at every
+* band frequency. In Phase 1 it rectifies into Y1 beside stage 1.
+* Tap: 0.13 pF of series MIM against the devices' own capacitance (about
+* 90 fF a node, estimated; no shunt MIM), a ratio near 1.7. The series
+* plate sets the knee: with the final stage 2, 9 um held 0.90 to 0.91 V,
+* 8.5 um 0.91 to 0.92 V and 8 um 0.92 to 0.93 V of swing (phase2, tt);
+* the higher knee costs return (draw up to 4.9 uA at 8 um, 2.7 at 8.5)
+* and buys stage-2 throughput and a smaller pair share (0.59 against
+* 0.74 uA). The clamp and the larger stage 2 add about 19 fF across the
+* tank, taken from the centring MIM of guro_tune. Device capacitance
+* behind the tap does not follow the MIM corners, which raises the tank's
+* fixed share from 38% to about 41%.
+* NMOS 10 um and PMOS 15 um a node at L = 0.35 (L = 0.15 lifts the NMOS
+* threshold to 0.64 V): at 0.6 V of gate drive and 50 mV across they pass
+* about 18 and 21 uA. No crowbar at rest: the pair latches. Under the
+* carrier its NMOS pass about 0.5 uA forward, counted in the draw.
+xkcp   rfp   kp    sky130_fd_pr__cap_mim_m3_1  w=8 l=8
+xkcn   rfn   kn    sky130_fd_pr__cap_mim_m3_1  w=8 l=8
+xkn1p  kp    kn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkn2p  kp    kn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkn1n  kn    kp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkn2n  kn    kp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkp1p  kp    kn    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkp2p  kp    kn    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkp3p  kp    kn    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkp1n  kn    kp    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkp2n  kn    kp    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkp3n  kn    kp    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cwkp   kp    vss   3f
+cwkn   kn    vss   3f
 
 *---- reservoirs ---------------------------------------------------------------
 xcy1   y1    vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30

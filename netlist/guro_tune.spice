@@ -42,11 +42,11 @@ xr3p   a3   vss  vss  sky130_fd_pr__res_high_po   w=0.35 l=200
 xr3n   b3   vss  vss  sky130_fd_pr__res_high_po   w=0.35 l=200
 
 *---- fixed centring MIM -------------------------------------------------------
-* Centres code 0 of the whole tank at 2.59 GHz. Two plates with opposite
+* Centres code 0 of the whole tank at 2.58 GHz (tt). Two plates with opposite
 * orientation keep the halves equal. Resize this group, and nothing else,
 * when the rectifier's capacitance on the tank changes.
-xcfp   rfp  rfn  sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=1
-xcfn   rfn  rfp  sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=1
+xcfp   rfp  rfn  sky130_fd_pr__cap_mim_m3_1  w=5.5 l=5.5 m=1
+xcfn   rfn  rfp  sky130_fd_pr__cap_mim_m3_1  w=5.5 l=5.5 m=1
 
 *---- tank DC reference -------------------------------------------------------
 * Every other path to RFP/RFN is through MIM, so these set the tank at 0 V DC.
