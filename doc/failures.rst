@@ -266,6 +266,27 @@ A row that is still missed keeps its numbered attempts here.
    (its nodes reach Y1 + 40 mV); the clamp's knee, not its stiffness, sets
    the swing. The draw leaves 1.1 uA of margin at tt.
 
+   Still missed at the other corners (one ``phase2`` run each):
+
+   - ss_cold: 2.48 GHz meets all three rows (draw 1.62 uA, output
+     6.15 uA, pair 0.76 uA, 0.946 V). At 2.44 GHz (code 2) the tank holds
+     0.950 V but the pair draws 13.3 uA (draw 12.6 uA, output 5.13 uA); at
+     the worst frequency (2444.56 MHz, code 2) 0.635 V, pair 29.6 uA, draw
+     29.6 uA, output -1.04 uA, as before the clamp (1.10); at 2.40 GHz
+     (code 3) the tank fell to 0.403 V, output -1.07 uA. The amplitude
+     loop does not cut the pair at 0 C (1.10), which the clamp does not
+     touch.
+   - ff_hot: draw 8.5 to 10.7 uA, output -1.75 to 1.22 uA, pair at most
+     0.61 uA, swing 0.84 to 0.89 V. The clamp's NMOS pass 8.3 uA forward
+     and nothing back (hand run of the 2.48 GHz deck, code 9): its nodes
+     span 0.05 to 0.55 V, below its knee, where the cross-coupled pair
+     works as an oscillator core and draws from Y1. The LVT PMOS is the
+     cause: at 0.26 V of source-gate drive, 5 um at L = 0.35 passes
+     0.47 uA at tt and 5.8 uA at ff_hot (NMOS 4 and 33 nA); the standard
+     pfet_01v8 at L = 0.15 passes 2 and 58 nA, but only 0.19 and 2.0 uA at
+     0.6 V (a DC sweep of one device). Next: the clamp's PMOS with a
+     higher threshold, and a tap that moves its knee with it.
+
 2. Whole circuit
 ----------------
 
