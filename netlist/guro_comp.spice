@@ -4,42 +4,58 @@
 .subckt guro_comp vc1 vss vinp vinn ibias ready out
 
 *---- tail ---------------------------------------------------------------------
-* ibias is the reference's NMOS diode gate: four units, about 21 nA at tt
+* ibias is the reference's NMOS diode gate: fourteen units, about 73 nA at tt
 xmt1   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmt2   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmt3   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmt4   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt5   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt6   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt7   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt8   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt9   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt10  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt11  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt12  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt13  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt14  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 *---- input pair ---------------------------------------------------------------
 * Native devices, because the inputs sit near 0.13 V: at 16/2 their
-* gate-source drop lies between -0.15 and 0.05 V over the corners, which
-* leaves the tail above 70 mV at ss_cold and the pair saturated at ff_hot.
-* 32 um2 a side for the offset, which the trim must absorb.
-xm1    x1     vinp   tail   vss   sky130_fd_pr__nfet_05v0_nvt  w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
-xm2    x      vinn   tail   vss   sky130_fd_pr__nfet_05v0_nvt  w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+* gate-source drop leaves the tail near 0.1 V at tt and the pair saturated
+* at ff_hot. 32 um2 a side for the offset, which the trim must absorb.
+* vinp drives the mirror's output side, so x falls as vsense rises.
+xm1    x1     vinn   tail   vss   sky130_fd_pr__nfet_05v0_nvt  w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xm2    x      vinp   tail   vss   sky130_fd_pr__nfet_05v0_nvt  w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 *---- loads --------------------------------------------------------------------
-* 8 sq a side keeps the diode under 0.37 V at ss_cold, VC1 of 0.52 V
-xp3a   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp3b   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp4a   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp4b   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* The decision is limited by the lag of each high-impedance node, its
+* resistance times its capacitance, so L of 0.5 um keeps the gain at x near
+* 25 and its lag short; 2 um2 a device for the offset.
+xp3a   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp3b   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp4a   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp4b   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 *---- gain stage ---------------------------------------------------------------
-* The PMOS matches the loads and its sink is half the tail, so y turns at
-* balance. While ready is low the sink is cut and y is held high.
-xp5a   y      x      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp5b   y      x      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xm6a   ys     ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
-xm6b   ys     ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
-xm6r   y      ready  ys     vss   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xp7    y      ready  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* small gate on x; the loads' L, so that y turns within 1 mV of balance
+xp5    y      x      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm6a   y      ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xm6b   y      ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+*---- ready gate ---------------------------------------------------------------
+* NAND of y and ready: while ready is low, w is held high and out low.
+* Minimum devices: y and w rest at the rails, so they draw only while y
+* turns.
+xp7    w      y      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xp7h   w      ready  vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm7    w      y      ws     vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm7r   ws     ready  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 *---- output -------------------------------------------------------------------
-* Small, so that y moves fast on 10 nA. L of 0.5 um: at 0.35 um the PMOS
-* leaks near 100 nA at ff_hot.
-xm8    out    y      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xm9    out    y      vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+* L of 0.5 um: at 0.35 um the PMOS leaks near 100 nA at ff_hot
+xm9p   out    w      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xm9n   out    w      vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 * Weak default towards Phase 1: a native device conducts at zero gate
 * voltage, so out stays low while VC1 is too low for the inverter to act.
 * L of 4 um outweighs the output PMOS leakage at every corner and costs
