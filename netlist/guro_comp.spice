@@ -4,7 +4,7 @@
 .subckt guro_comp vc1 vss vinp vinn ibias ready out
 
 *---- tail ---------------------------------------------------------------------
-* ibias is the reference's NMOS diode gate: fourteen units, about 73 nA at tt
+* ibias is the reference's NMOS diode gate: twelve units, about 63 nA at tt
 xmt1   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmt2   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmt3   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -17,8 +17,6 @@ xmt9   tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=
 xmt10  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmt11  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmt12  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmt13  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmt14  tail   ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 *---- input pair ---------------------------------------------------------------
 * Native devices, because the inputs sit near 0.13 V: at 16/2 their
@@ -30,18 +28,24 @@ xm2    x      vinp   tail   vss   sky130_fd_pr__nfet_05v0_nvt  w=16   l=2    ad=
 
 *---- loads --------------------------------------------------------------------
 * The decision is limited by the lag of each high-impedance node, its
-* resistance times its capacitance, so L of 0.5 um keeps the gain at x near
-* 25 and its lag short; 2 um2 a device for the offset.
-xp3a   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp3b   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp4a   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp4b   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* resistance times its capacitance, so a short L keeps the resistance at x
+* low. At L of 0.5 um the diodes sit 66 mV from VC1 at ff_hot, and
+* drain-induced lowering moved the decision by about 30 mV of vsense;
+* 0.75 um holds it within 4 mV. 2.25 um2 a device for the offset.
+xp3a   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xp3b   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xp4a   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xp4b   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 *---- gain stage ---------------------------------------------------------------
-* small gate on x; the loads' L, so that y turns within 1 mV of balance
-xp5    y      x      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm6a   y      ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
-xm6b   y      ibias  vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* xp5 against a copy of one load on x1, through a local NMOS mirror: y
+* turns at balance at every corner, and its swing stays off ibias. With
+* sinks on ibias, y's swing moved ibias and with it vref by about 1 mV.
+* 1/0.75 is small on x and carries about 6 nA at tt.
+xp5    y      x      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.75 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xp5r   yd     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.75 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm6d   yd     yd     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm6    y      yd     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 *---- ready gate ---------------------------------------------------------------
 * NAND of y and ready: while ready is low, w is held high and out low.
