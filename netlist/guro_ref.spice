@@ -127,7 +127,9 @@ xcf    vfilt  vss    sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 * Each segment carries a MIM of 2.5 us/R, so the tap ratio holds at every
 * frequency; every switch shorts its MIM with its segment. The long fixed
 * segment's MIM is about 45% larger, for the resistor's own capacitance to
-* the substrate, and the bottom MIM is smaller by the comparator's gate.
+* the substrate. vsense drives the comparator pair's high-gain side, so the
+* bottom MIM is smaller by that gate and its Miller capacitance, about
+* 110 fF at tt; at 12.9 um the tap lagged VC1 by about 0.5 us on a ramp.
 xrh    vfilt  d1     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=542.6
 xch    vfilt  d1            sky130_fd_pr__cap_mim_m3_1   w=17.5 l=17.5
 xrt2   d1     d2     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=813.6
@@ -139,7 +141,7 @@ xct0   d3     d4            sky130_fd_pr__cap_mim_m3_1   w=28.7 l=28.7
 xrtf   d4     vsense vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=2029
 xctf   d4     vsense        sky130_fd_pr__cap_mim_m3_1   w=11   l=11
 xrb    vsense vss    vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=886.2
-xcb    vsense vss           sky130_fd_pr__cap_mim_m3_1   w=12.9 l=12.9
+xcb    vsense vss           sky130_fd_pr__cap_mim_m3_1   w=10.5 l=10.5
 
 *---- divider switches ---------------------------------------------------------
 * a trim 1 (VAUX) shorts its segment and lowers VH by 1, 2 or 4 units
