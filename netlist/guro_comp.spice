@@ -31,7 +31,8 @@ xm2    x      vinp   tail   vss   sky130_fd_pr__nfet_05v0_nvt  w=16   l=2    ad=
 * resistance times its capacitance, so a short L keeps the resistance at x
 * low. At L of 0.5 um the diodes sit 66 mV from VC1 at ff_hot, and
 * drain-induced lowering moved the decision by about 30 mV of vsense;
-* 0.75 um holds it within 4 mV. 2.25 um2 a device for the offset.
+* at 0.75 um, with xp5 referred to x1, it stays within 1.5 mV. 2.25 um2 a
+* device for the offset.
 xp3a   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xp3b   x1     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xp4a   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=0.87  as=0.87  pd=6.58  ps=6.58
@@ -41,7 +42,7 @@ xp4b   x      x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.75 ad=
 * xp5 against a copy of one load on x1, through a local NMOS mirror: y
 * turns at balance at every corner, and its swing stays off ibias. With
 * sinks on ibias, y's swing moved ibias and with it vref by about 1 mV.
-* 1/0.75 is small on x and carries about 6 nA at tt.
+* 1/0.75 is small on x and carries about 5 nA at tt.
 xp5    y      x      vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.75 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xp5r   yd     x1     vc1    vc1   sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.75 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm6d   yd     yd     vss    vss   sky130_fd_pr__nfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
