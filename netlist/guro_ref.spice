@@ -130,6 +130,8 @@ xcf    vfilt  vss    sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 * the substrate. vsense drives the comparator pair's high-gain side, so the
 * bottom MIM is smaller by that gate and its Miller capacitance, about
 * 110 fF at tt; at 12.9 um the tap lagged VC1 by about 0.5 us on a ramp.
+* The Miller part exists only near balance, so far from the threshold the
+* tap now leads VC1 by about 0.5 us at tt (trim's vsense_lag_us).
 xrh    vfilt  d1     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=542.6
 xch    vfilt  d1            sky130_fd_pr__cap_mim_m3_1   w=17.5 l=17.5
 xrt2   d1     d2     vss    sky130_fd_pr__res_xhigh_po   w=0.35 l=813.6
