@@ -158,7 +158,7 @@ if {$part eq "charging"} {
 }
 
 if {[catch {
-    set resonances [tank::resonances [tank::phase1] aux_codes]
+    set resonances [tank::warp [tank::resonances [tank::phase1] aux_codes] [expr {$period / 40.0}]]
     set code [tank::best_code $frequency $resonances]
     set straps {}
     for {set bit 0} {$bit < 4} {incr bit} {

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib band.tcl]
 set tstop     200e-9
 set kick      0.65m
 set ib1_low   35n
-set tails     {xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmt9 xmt10 xmbyp}
+set tails     {xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmt9 xmt10}
 
 proc drain {device} {
     return "@m.xdut.xrect.$device.msky130_fd_pr__nfet_01v8_lvt\[id\]"
@@ -48,7 +48,7 @@ proc start {name freq code {ib1 {}}} {
 }
 
 if {[catch {
-    set resonances [tank::resonances [tank::phase1] oscillation_codes]
+    set resonances [tank::warp [tank::resonances [tank::phase1] oscillation_codes] $rf::step]
 
     #---- both band edges ----------------------------------------------------------
     set envelopes {}

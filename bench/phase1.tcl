@@ -8,7 +8,7 @@ set tstop     0.6e-6
 set cycles    150
 
 if {[catch {
-    set resonances [tank::resonances [tank::phase1] phase1_codes]
+    set resonances [tank::warp [tank::resonances [tank::phase1] phase1_codes] $rf::step]
     set worst [tank::worst_frequency $resonances $band_low $band_high]
 
     #---- charging at each frequency -------------------------------------------

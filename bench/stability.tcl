@@ -77,7 +77,7 @@ proc report {label response} {
 }
 
 if {[catch {
-    set resonances [tank::resonances [tank::phase1] stability_codes]
+    set resonances [tank::warp [tank::resonances [tank::phase1] stability_codes] $rf::step]
     set code [tank::best_code $carrier $resonances]
     spice::print code_2440 $code %d
 } message]} {

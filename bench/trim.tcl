@@ -36,13 +36,14 @@ xinvn  pout phase 0   0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as
 #---- control ------------------------------------------------------------------
 # Every code at 27 C on a 2 mV/us ramp, then the chosen one at the corner
 # temperature; all in one run, so that the mismatch sample is the same
-# throughout.
+# throughout. Steps of 200 ns (0.4 mV) move the search's thresholds by
+# under 0.1 mV against 50 ns, far inside the 30 mV between codes.
 set control ".control\nset num_threads=1\nset temp=27\n"
 for {set code 0} {$code < 8} {incr code} {
     append control "alterparam tb0=[expr {$code & 1}]\n"
     append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
     append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-    append control "reset\ntran 50n 245u uic\n"
+    append control "reset\ntran 200n 245u uic\n"
     append control "wrdata $dir/trim_code$code.txt v(vc1) v(phase)\n"
 }
 append control ".endc\n.end\n"
@@ -58,21 +59,23 @@ set code [trim::choose $vhs $target]
 
 #---- VH and VL at the corner --------------------------------------------------
 # 0.5 mV/us up and down through the window: the comparator's delay, about
-# 3 us at this rate, then costs under 2 mV.
+# 1 us, then costs about 0.5 mV. Steps of 250 ns move VH and VL by under
+# 0.02 mV against 100 ns.
 set slowRamp "pwl(0 0 20u 0.45 60u 0.50 660u 0.80 1460u 0.40)"
 set final [string map [list "pwl(0 0 20u 0.45 245u 0.90)" $slowRamp] $circuit]
 set control ".control\nset num_threads=1\nset temp=$temperature\n"
 append control "alterparam tb0=[expr {$code & 1}]\n"
 append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
 append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-append control "reset\ntran 100n 1460u uic\n"
+append control "reset\ntran 250n 1460u uic\n"
 append control "wrdata $dir/trim_final.txt v(vc1) v(phase)\n"
 
-# the default code on the same slow ramp, for the untrimmed spread
+# the default code on the same slow ramp, for the untrimmed spread; only
+# its rise is read, so the run ends at the ramp's top (0.80 V at 660 us)
 append control "alterparam tb0=[expr {$defaultCode & 1}]\n"
 append control "alterparam tb1=[expr {($defaultCode >> 1) & 1}]\n"
 append control "alterparam tb2=[expr {($defaultCode >> 2) & 1}]\n"
-append control "reset\ntran 100n 1460u uic\n"
+append control "reset\ntran 250n 660u uic\n"
 append control "wrdata $dir/trim_default.txt v(vc1) v(phase)\n"
 
 # 5 mV/us ramp after a hold at 0.45 V gives the divider lag

@@ -156,8 +156,11 @@ F27. The findings and their disposition are listed in the following table.
      - blocking
      - The stage-1 NMOS sit on a tail that mirrors ``ib1`` 1600 to 1, and
        detectors on the pins pull the pair's gate bias down as the swing
-       grows. Open: below about 0.9 V of swing the detectors do not cut
-       the pair, which draws 13.3 uA at tt at the worst frequency.
+       grows. The Phase-1 bypass across the tail was removed, because it
+       stayed closed while ``ib1`` started in the whole circuit (GURO
+       design failures, 2.9). The pair's share is 0.25 to 0.59 uA at tt.
+       Open: at ss_cold the detectors do not cut the pair, which draws up
+       to 29.6 uA.
      - ``phase2`` at every corner (``pair_share_ua``, project row
        ``phase2_pair_share``)
    * - F13
@@ -165,9 +168,11 @@ F27. The findings and their disposition are listed in the following table.
        the 0.8 uA that the draw and output rows leave between them, while
        the tank's amplitude is free.
      - blocking
-     - Tap ratio raised to 2.3 and stage 2 reduced to 1/2 um. Open: the
-       stage-1 nodes never fall below VSS at this tap, so stage 1 returns
-       nothing into C1 and the swing follows the carrier's detuning.
+     - A separate tail-less clamp rectifier into Y1 on its own tap (near
+       1.7) holds the tank at 0.92 to 0.93 V at tt at every band frequency
+       and returns 2.9 to 3.3 uA into C1; stage 2 of 1.4/2.8 um passes 6.8
+       to 7.3 uA there (GURO design failures, 1.12). Open: at ff_hot the
+       clamp's LVT PMOS conduct below its knee and it draws from Y1.
      - ``phase2`` (tank peak swing, stage-1 return, stage-2 share at each
        frequency and corner)
    * - F14
@@ -209,9 +214,11 @@ F27. The findings and their disposition are listed in the following table.
        to the comparator, so the decision came 28 ns after a preset 2 mV
        below VH.
      - blocking
-     - The control sees VC1 through 100 kOhm and 1 pF (0.1 us). Open: the
-       comparator's 2.1 us delay makes the decision come at once from the
-       preset, so the carrier's own effect is not yet shown.
+     - The control sees VC1 through 100 kOhm and 1 pF (0.1 us), and the
+       rebuilt comparator decides about 1 us after its threshold, so the
+       entry from the preset is real. ``whole`` reads the no-carrier VH
+       along the entry run's own VC1, and the carrier moves the decision
+       by under 0.05 mV at tt (GURO design failures, 2.8 and 3.14).
      - ``whole`` (``vh_carrier_shift_mv``, project row
        ``vh_carrier_shift``)
    * - F19
@@ -254,8 +261,9 @@ F27. The findings and their disposition are listed in the following table.
      - ``cycle`` prints the timeline and takes the gain over a whole cycle,
        or over its window where Phase 2 holds throughout, and says which;
        a window that ends in Phase 1 after an exit is an error. Its window
-       is 5 us. Open: at tt Phase 2 ends at 2.13 us and no second entry
-       comes (GURO design failures, 2.7); the CI run took 37 minutes on 8 cores.
+       is 5 us. ``whole`` stops its entry run 0.2 us after S1 closes, and
+       ``trim`` steps its slow ramps more coarsely (GURO design failures,
+       2.5). Open: the CI time on 2 cores (README).
      - ``cycle`` at tt; CI wall time printed by ``.ci/run``
    * - F24
      - The amplitude loop and the VRECT clamp are feedback loops without a
@@ -270,11 +278,12 @@ F27. The findings and their disposition are listed in the following table.
      - A regulated tail blocks stage 1's return into C1 near the clamp, so
        stage 2 takes the carrier's surplus (20 to 29 uA drawn).
      - blocking
-     - The tail's gate stays biased under the carrier, so a return passes
-       it backwards with 1.3 to 2.4 mV of drop, and a Phase-1 flag closes
-       a bypass across the tail while ``ib1`` is absent.
-     - ``phase2`` (tail node minimum, stage-1 return); ``stability`` with
-       the carrier on
+     - The return into C1 no longer flows through the tail: a separate
+       tail-less clamp rectifier on its own tap rectifies from VSS into Y1
+       (2.9 to 3.3 uA at tt, printed by ``phase2`` as the clamp's share).
+       The tail's gate stays biased under the carrier.
+     - ``phase2`` (tail node minimum, stage-1 return, clamp share);
+       ``stability`` with the carrier on
    * - F26
      - The oscillation budget used small-signal conductance, while a
        weak-inversion pair compresses to about half of it at 0.3 V.
@@ -297,6 +306,9 @@ F27. The findings and their disposition are listed in the following table.
      - With the pair's bias removed, the tank held only 0.76 to 0.93 V in
        Phase 2 and stage 2 ran backwards at two of three frequencies.
      - blocking
-     - Tap ratio 2.3; the tank holds 0.80 to 0.96 V at tt. Open: no stiff
-       clamp (see F13).
+     - A separate clamp rectifier on a tap near 1.7 (see F13): the tank
+       holds 0.92 to 0.93 V at tt at 2.40, 2.44, 2.48 GHz and the worst
+       frequency, and the draw and output rows are met there. Open: the
+       swing lies below the 0.95 V of the budget, and the rows are missed
+       at ss_cold and ff_hot.
      - ``phase2`` (tank peak swing, stage-1 node peaks against Y1)

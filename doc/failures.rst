@@ -340,6 +340,21 @@ A row that is still missed keeps its numbered attempts here.
    of CPU. Not fixed for a 2-core machine: that is about 130 minutes, over
    CI's 120-minute bound.
 
+   - Attempt 1: the CI run of that revision in a fresh clone, pinned to two
+     cores (``taskset -c 6,7 bash .ci/run``, with other runs on the other
+     six cores), took 7687 s, 128 minutes. An RF run alone on an idle
+     machine took 130 s against 193 s in the 8-core CI run, so the CPU
+     minutes above are inflated by about half by the shared machine, but
+     two cores still do not fit.
+   - Attempt 2: ``trim``'s search steps at 200 ns in place of 50 ns and its
+     slow ramps at 250 ns in place of 100 ns, and the default code's ramp
+     ends at its top (660 us): a mismatch sample's search thresholds moved
+     by under 0.1 mV, VH and VL by under 0.02 mV, and the sample took 20 s
+     in place of 45 s (hand runs of one tt sample's decks; ``trim`` at tt
+     gives the same VH, VL and hysteresis to 0.1 mV). ``whole`` stops its
+     entry run 0.2 us after S1 closes, where the 1.6 us run went on to
+     its end. The CI time of this revision is in the README.
+
 2.6 Operating point read as singular (``whole`` at ss_cold and ff_hot)
    At ss_cold and ff_hot the no-carrier VH ramp's operating point met a
    singular matrix in ngspice's dynamic gmin stepping (nodes ``dp`` of the
@@ -396,6 +411,57 @@ A row that is still missed keeps its numbered attempts here.
    Not fixed: the exit must come before VC1 falls below the level at
    which ``ib1`` stops, which needs the faster comparator of 2.4, and
    Phase 1 must restart from a swing of 0.3 to 0.4 V with Y1 near VC1.
+
+2.8 Threshold under the carrier read on a rounded ramp (row
+   ``vh_carrier_shift``)
+   With the faster comparator (3.14) the entry is real at tt: the decision
+   comes at 0.447 us with VC1 rising at 62.3 mV/us. The no-carrier VH of
+   ``whole`` was then read on a linear ramp of the same slope, driven
+   through 1 kOhm into C1, and gave a shift of +1.80 mV. A no-carrier run
+   that replays the entry run's own VC1 waveform through 1 Ohm decided at
+   0.448 us at 0.62514 V, against 0.447 us and 0.62513 V under the
+   carrier (hand runs of the bench's deck, tt): the 1.8 mV came from the
+   ramp's rounded start, and the carrier moves the threshold by under
+   0.05 mV. Fix: ``whole`` replays the entry run's VC1, sampled every four
+   carrier periods, and presets the decision to Phase 1 in that run too,
+   since the new comparator's operating point between VL and VH can land
+   in either state.
+
+2.9 Phase 2 of the whole circuit without ``ib1`` (rows ``cycle_gain`` and
+   ``phase2_draw`` in the whole circuit)
+   In ``whole`` at tt, with the clamp of 1.12 and the comparator of 3.14,
+   VC1 fell from 0.615 to 0.448 V within 0.65 us of the entry, about
+   50 uA from C1, while ``phase2`` reads 4.9 uA at the same VC1. A rerun of
+   the entry deck with the bias nodes saved (hand run, tt, 1.2 us) shows
+   why: ``guro_ref`` switches its ``ib1`` diode off in Phase 1, and in
+   Phase 2 two core branches (about 9 nA) must pull that diode's gate,
+   about 1.3 pF of PMOS, 0.3 V down, which takes tens of us. Meanwhile
+   ``ib1`` stays near 0.1 V, the Phase-1 flag of ``guro_rect`` stays high,
+   its bypass shorts the tail, and the stage-1 pair runs unbounded from
+   C1. The block benches did not show it, because they start from an
+   operating point with ``ib1`` flowing. Fix: the bypass and the flag are
+   removed. In Phase 1 the clamp rectifier now rectifies into Y1, and the
+   pair idles until ``ib1`` arrives. Open: ``ib1`` still takes tens of us
+   to start in each Phase 2, so without the carrier the pair cannot start
+   the oscillation in a short Phase 2; ``ib1``'s mirror must stay biased
+   in Phase 1 at a cost that the control's Phase-1 budget allows.
+
+2.10 Code chosen for a resonance that the transient does not have (rows
+   ``phase2_draw``, ``phase2_output`` and ``pair_share`` at tt)
+   With the clamp of 1.12, ``phase2`` at tt met its rows where the plan
+   gave 2429.50 MHz and code 7 (0.922 V of swing), and missed them where a
+   small change of the control moved the plan to 2430.88 MHz and code 8:
+   0.824 V, stage 2 0.50 uA, pair 5.49 uA, draw 7.79 uA, output -0.41 uA
+   (``signoff sim``, tt). The frequency lies between the AC resonances of
+   code 8 (2421.5 MHz) and code 7 (2442.2 MHz). The transient's trapezoidal
+   rule resonates the tank at atan(pi f h)/(pi h), 4.8 MHz below its AC
+   resonance at 10 ps steps, so code 8 lay about 14 MHz from the run's
+   resonance and code 7 about 7 MHz. Fix: the transient benches take
+   their worst frequency and codes from the resonances warped to their own
+   time step. ``phase2`` at tt then runs the worst frequency at 2427.13
+   MHz with code 7 and meets its rows: 0.907 V, draw 4.29 uA, output
+   4.81 uA. The tuning row still reads the AC resonances, and the
+   convergence of the RF figures with the step stays open.
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------
@@ -532,7 +598,7 @@ A row that is still missed keeps its numbered attempts here.
    needed code 7 (``trim``). Fix: a pair of 16/2 and a follower of 0.84/20
    with a diode of 4/5; sigma 32.7 mV (``trim``, tt).
 
-3.14 Comparator delay (row ``phase2_entry``, at risk)
+3.14 Comparator delay (row ``phase2_entry``, met at tt since attempt 8)
    On a 5 mV/us ramp from 2 mV below the static VH, the decision comes
    2.1 us after VC1 passes VH (hand run of guro_ref and guro_comp, tt),
    against the 0.4 us planned. The first stage gains only about 12, so the
@@ -543,6 +609,38 @@ A row that is still missed keeps its numbered attempts here.
      moved VH by 45 mV.
    - Attempt 3: a native pair of 16/2 for less drain-induced drift: 2.4 us,
      with more capacitance on vsense. Kept for the offset (3.13).
+   - Attempt 4: three gain nodes with short lags, twelve tail units and a
+     NAND with ``ready`` in place of the gated sink, loads of 4/0.5:
+     0.77 and 0.67 us at 1.33 and 5 mV/us (hand deck of guro_ref and
+     guro_comp loaded as in ``trim``, tt), but at ff_hot the diode loads sat
+     66 mV from VC1, drain-induced lowering moved the decision by about
+     30 mV of vsense, and ``trim`` read VH 0.536 V at code 0 with 23.9 mV
+     of hysteresis. Not kept.
+   - Attempt 5: loads at L = 1 um: robust at every corner, 1.2 to 2.2 us.
+   - Attempt 6: loads at L = 0.75 um with the gain stage's sinks on
+     ``ibias``: y's swing moved ``ibias`` and ``vref`` by about 1 mV, which
+     stalled a slow ramp at the threshold for 12 us.
+   - Attempt 7: vsense on the diode side, which removes the pair's Miller
+     capacitance from vsense: the Phase-1 control current rose to 275 nA.
+
+   Attempt 8, kept: twelve tail units (about 63 nA at tt), loads of 3/0.75 um, vsense
+   on the mirror's output side, the gain stage referred to a copy of one
+   load through a local NMOS mirror so that y turns at balance and stays
+   off ``ibias``, and the NAND with ``ready``. The divider's bottom MIM
+   shrank from 12.9 to 10.5 um for the pair's Miller capacitance on vsense.
+   The decision now comes 1.04 and 0.99 us after the static threshold on
+   rises of 1.33 and 5 mV/us, and 0.87 and 0.94 us on falls (hand deck,
+   tt; thresholds from 0.1 mV/us ramps, about 0.2 us uncertain because
+   ``vref`` still creeps for 100 us after ``ready``). ``control`` reads
+   70.7 nA for the comparator and 116.5 nA in all at tt, and ``trim`` at
+   tt reads VH 0.6030 V and 80.2 mV of hysteresis (``--samples 0``). The
+   Miller part of the bottom MIM exists only near balance, so far from
+   the threshold the tap leads VC1 (``vsense_lag_us`` -0.47 us at tt). The
+   0.4 us of the plan is not reached: at about 80 nA the gain nodes' lags
+   leave about 0.5 to 0.7 us for this topology (hand runs of the
+   comparator alone). At ff_hot the comparator draws 137 to 150 nA (hand
+   run), and six mismatch samples of ``trim`` at ff_hot gave 51.2 to
+   62.4 mV of hysteresis, close to the 50 mV floor.
 
 3.15 Reference start-up (row ``reference_startup``, still missed)
    The core needs about 0.47 V at tt and 0.52 V at ss_cold before it runs

@@ -73,9 +73,10 @@ xmt7   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 
 xmt8   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmt9   tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmt10  tail  tb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Phase-1 bypass: ib1 is absent in Phase 1, so the tail master is off and
-* p1 closes this switch, and stage 1 rectifies into Y1 as a plain pair
-xmbyp  tail  p1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* No Phase-1 bypass: ib1 is absent in Phase 1, so the pair idles and the
+* clamp rectifier below rectifies into Y1. A bypass closed while ib1 was
+* absent stayed closed for tens of us into Phase 2, as ib1 starts slowly,
+* and the pair then drew about 50 uA from C1.
 
 *---- ib1 input and mirrors ----------------------------------------------------
 * 30 um at L = 1 holds the input below VC1 - 0.15 V at 65 nA at ss_cold
@@ -135,64 +136,28 @@ xrdn   dn    ib1   vss   sky130_fd_pr__res_xhigh_po  w=0.35 l=70
 xmdp   vgn   dp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmdn   vgn   dn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-*---- Phase-1 flag -------------------------------------------------------------
-* p1 is pulled towards VMAX by 0.42/80 of PMOS gated by Y1 (16 nA at
-* ff_hot) and down by a 1:1 copy of ib1, so it is high only while ib1 is
-* absent. At 0.42/30 the pull-up beat 35 nA of ib1 at ff_hot.
-xmfu1  p1    y1    fu1   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu2  fu1   y1    fu2   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu3  fu2   y1    fu3   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu4  fu3   y1    fu4   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu5  fu4   y1    fu5   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu6  fu5   y1    fu6   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu7  fu6   y1    fu7   vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfu8  fu7   y1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmfd1  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmfd2  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmfd3  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmfd4  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmfd5  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmfd6  p1    ib1   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5  l=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 *---- stage 2 ------------------------------------------------------------------
-* 0.4 pF coupling against about 35 fF of node keeps about 92% of the tank
-* swing (estimate); with 0.3 pF the same devices gave 0.45 uA less at
-* 0.89 V (hand run, tt, 2.40 GHz)
+* 0.4 pF against about 35 fF of node keeps about 92% of the tank swing
 xc2p   rfp   s2p   sky130_fd_pr__cap_mim_m3_1  w=14 l=14
 xc2n   rfn   s2n   sky130_fd_pr__cap_mim_m3_1  w=14 l=14
-* 1.4/2.8 um: 6.8 to 7.3 uA from Y1 at the clamped swing of 0.92 to 0.93 V
-* (tt, all four phase2 frequencies). The throughput follows the swing
-* steeply (about 65 uA/V), so its surplus over the output row is paid back
-* into C1 by the clamp below, not by a narrow device window. At 1.6/3.2 um
-* (with 0.3 pF of coupling and a 9.5 um clamp tap) the tank fell into a
-* low state near 0.48 V at the worst frequency.
+* 1.4/2.8 um: 6.8 to 7.3 uA from Y1 at the clamped swing (tt). The surplus
+* over the output row goes back into C1 through the clamp below.
 xm3p   s2p   s2n   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
 xm3n   s2n   s2p   y1    y1    sky130_fd_pr__nfet_01v8_lvt  w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
 xm4p   s2p   s2n   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xm4n   s2n   s2p   y2    y2    sky130_fd_pr__pfet_01v8_lvt  w=2.8 l=0.35 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 *---- clamp rectifier ----------------------------------------------------------
-* Tail-less complementary cross-coupled rectifier from VSS into Y1 (C1 in
-* Phase 2, design review F25, F28) on its own capacitive tap. It holds the
-* tank where stage 2 passes about 7 uA and returns the carrier's surplus
-* into C1 (about 3 uA net at tt), which keeps the draw below 6 uA at every
-* band frequency. In Phase 1 it rectifies into Y1 beside stage 1.
-* Tap: 0.13 pF of series MIM against the devices' own capacitance (about
-* 90 fF a node, estimated; no shunt MIM), a ratio near 1.7. The series
-* plate sets the knee: with the final stage 2, 9 um held 0.90 to 0.91 V,
-* 8.5 um 0.91 to 0.92 V and 8 um 0.92 to 0.93 V of swing (phase2, tt);
-* the higher knee costs return (draw up to 4.9 uA at 8 um, 2.7 at 8.5)
-* and buys stage-2 throughput and a smaller pair share (0.59 against
-* 0.74 uA). The clamp and the larger stage 2 add about 19 fF across the
-* tank, taken from the centring MIM of guro_tune. Device capacitance
-* behind the tap does not follow the MIM corners, which raises the tank's
-* fixed share from 38% to about 41%.
-* NMOS 10 um and PMOS 15 um a node at L = 0.35 (L = 0.15 lifts the NMOS
-* threshold to 0.64 V): at 0.6 V of gate drive and 50 mV across they pass
-* about 18 and 21 uA. No crowbar at rest: the pair latches. Under the
-* carrier its NMOS pass about 0.5 uA forward, counted in the draw.
+* Tail-less, from VSS into Y1 on its own tap: it holds the tank where stage 2
+* passes about 7 uA and returns the carrier's surplus into C1 in Phase 2.
+* The series plate sets the knee: 9, 8.5 and 8 um held 0.90, 0.91 and
+* 0.92 V of swing (phase2, tt). No shunt MIM: about 90 fF a node of device
+* capacitance (estimate) gives a tap near 1.7 that does not follow the MIM.
 xkcp   rfp   kp    sky130_fd_pr__cap_mim_m3_1  w=8 l=8
 xkcn   rfn   kn    sky130_fd_pr__cap_mim_m3_1  w=8 l=8
+* 10 um NMOS and 15 um PMOS a node pass about 18 and 21 uA at 0.6 V of
+* drive and 50 mV across; at L = 0.15 the NMOS threshold is 0.64 V
 xkn1p  kp    kn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xkn2p  kp    kn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xkn1n  kn    kp    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -203,8 +168,6 @@ xkp3p  kp    kn    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 a
 xkp1n  kn    kp    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xkp2n  kn    kp    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xkp3n  kn    kp    y1    y1    sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cwkp   kp    vss   3f
-cwkn   kn    vss   3f
 
 *---- reservoirs ---------------------------------------------------------------
 xcy1   y1    vss   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
@@ -214,10 +177,12 @@ xcy2   y2    vss   sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 * wire estimate: RF trunk to both stages, each pin
 cwrp   rfp   vss   10f
 cwrn   rfn   vss   10f
-* wire estimate: tap nodes, tail and supplies
+* wire estimate: tap nodes, tail, clamp nodes and supplies
 cws1p  s1p   vss   3f
 cws1n  s1n   vss   3f
 cwtail tail  vss   5f
+cwkp   kp    vss   3f
+cwkn   kn    vss   3f
 cwy1   y1    vss   5f
 cwy2   y2    vss   5f
 

@@ -32,3 +32,19 @@ near  rf_worst_negative   {rf::worst {-2.0 0.5} max} 0.5 1e-9
 fails rf_worst_empty      {rf::worst {} min} "*no figures*"
 fails rf_worst_garbled    {rf::worst {1.0 nan} min} "*not a number*"
 fails rf_worst_bound      {rf::worst {1.0 2.0} least} "*bound*"
+
+#---- resampling ---------------------------------------------------------------
+# the ramp of rf_ramp.txt rises to 1.0 at 1 us and falls to 0 at 2 us
+near  rf_samples_count    {llength [rf::samples tests/cases/rf_ramp.txt 1.2e-6 0.4e-6]} 8 0
+near  rf_samples_rise     {lindex [rf::samples tests/cases/rf_ramp.txt 1.2e-6 0.4e-6] 5} 0.8 1e-6
+near  rf_samples_fall     {lindex [rf::samples tests/cases/rf_ramp.txt 1.2e-6 0.4e-6] 7} 0.8 1e-6
+near  rf_samples_between  {lindex [rf::samples tests/cases/rf_ramp.txt 0.5e-6 0.25e-6] 3} 0.25 1e-6
+near  rf_samples_time     {lindex [rf::samples tests/cases/rf_ramp.txt 1.2e-6 0.4e-6] 6} 1.2e-6 1e-12
+fails rf_samples_past_end {rf::samples tests/cases/rf_ramp.txt 3e-6 0.4e-6} "*ends before*"
+fails rf_samples_step     {rf::samples tests/cases/rf_ramp.txt 1e-6 0} "*positive step*"
+fails rf_samples_garbled  {rf::samples tests/cases/rf_garbled.txt 1e-6 0.1e-6} "*fields*"
+near  rf_pwl_lines        {llength [split [rf::pwl {0 0 1 1 2 2 3 3 4 4}] \n]} 2 0
+near  rf_last_time        {rf::last_time tests/cases/rf_ramp.txt} 2e-6 1e-12
+fails rf_last_garbled     {rf::last_time tests/cases/rf_garbled.txt} "*fields*"
+fails rf_last_missing     {rf::last_time tests/cases/no_such_ramp.txt} "*no table*"
+near  rf_samples_short_end {llength [rf::samples tests/cases/rf_ramp.txt 2e-6 0.3e-6]} 14 0

@@ -143,3 +143,10 @@ near  tank_extrapolate_growing {tank::extrapolate 1.0 1.5 2.5} 2.5 1e-12
 near  tank_extrapolate_flat    {tank::extrapolate 0.7 0.7 0.7} 0.7 1e-12
 fails tank_extrapolate_word    {tank::extrapolate 1.0 x 0.5} *holds*
 fails tank_extrapolate_short   {tank::extrapolate 1.0 0.5} "*wrong # args*"
+
+#---- trapezoidal warping ------------------------------------------------------
+near  tank_warp_10ps         {lindex [tank::warp {2.442e9 2.4e9} 1e-11] 0} 2.437226e9 1e-6
+near  tank_warp_order        {lindex [tank::warp {2.442e9 2.4e9} 1e-11] 1} 2.395468e9 1e-6
+near  tank_warp_20ps         {lindex [tank::warp {2.442e9} 2e-11] 0} 2.423103e9 1e-6
+fails tank_warp_zero_step    {tank::warp {2.44e9} 0} "*positive*"
+fails tank_warp_garbled      {tank::warp {2.44e9 abc} 1e-11} "*resonances*"

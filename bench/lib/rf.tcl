@@ -1,7 +1,10 @@
 #-------------------------------------------------------------------------------
 # rf.tcl   RF averaging windows, envelopes and crossings
 #-------------------------------------------------------------------------------
-namespace eval rf {}
+namespace eval rf {
+    # time step of the RF transients, 41 points a carrier period
+    variable step 10e-12
+}
 
 # Window of exactly CYCLES carrier periods that ends at TEND, as {from to}.
 proc rf::window {freq tend cycles} {
@@ -132,7 +135,7 @@ proc rf::deck {settings} {
     lappend lines "rvaux  vaux 0 100meg"
     lappend lines ".save i(vc1) i(vrect) v(rfp) v(rfn) $save"
     lappend lines ".control"
-    lappend lines "tran 10p $tstop 0 10p"
+    lappend lines "tran $rf::step $tstop 0 $rf::step"
     lappend lines $control
     lappend lines ".endc"
     lappend lines ".end"
@@ -152,11 +155,14 @@ proc rf::power {} {
 # A transient deck of the antenna and the whole top level, C1 inside it,
 # VRECT on C2 (1 nF, off chip) beside 1.8 MOhm, the trim pins through
 # 1 kOhm. SETTINGS is a dict: frf prf_dbm rf_on code threshold vc1_start
-# vrect_start vc1_drive tstop save control. vc1_drive, when given, is a
-# source expression that drives VC1 through 1 kOhm in place of the preset.
+# vrect_start vc1_drive drive_ohms tstop save before control. BEFORE holds
+# control lines placed ahead of the transient, such as a stop. vc1_drive, when
+# given, is a source expression that drives VC1 through drive_ohms (1 kOhm
+# unless given) in place of the preset.
 proc rf::top_deck {settings} {
     set defaults [dict create prf_dbm -15 rf_on 1 threshold 4 vc1_drive {} \
-                      vrect_start 1.2 save {} control {} step 10p]
+                      drive_ohms 1k vrect_start 1.2 save {} before {} control {} \
+                      step $rf::step]
     set settings [dict merge $defaults $settings]
     foreach key {frf code tstop} {
         if {![dict exists $settings $key]} {
@@ -175,21 +181,23 @@ proc rf::top_deck {settings} {
     lappend lines "rload  vrect 0 1.8meg"
     lappend lines [rf::trim_pins $code $threshold]
     lappend lines "rvaux  vaux 0 100meg"
+    # The level-shifter latch and the decision are set to Phase 1, since an
+    # operating point can leave a latch metastable, and between VL and VH
+    # the decision has two stable states.
     if {$vc1_drive ne {}} {
         lappend lines "vc1    vc1s 0 $vc1_drive"
-        lappend lines "rc1    vc1s vc1 1k"
-        lappend lines ".ic v(vrect)=$vrect_start"
+        lappend lines "rc1    vc1s vc1 $drive_ohms"
+        lappend lines ".ic v(vrect)=$vrect_start v(xdut.phase)=0"
     } else {
         if {![dict exists $settings vc1_start]} {
             error "rf: top deck needs vc1_start or vc1_drive"
         }
-        # The level-shifter latch and the decision are set to Phase 1, since
-        # an operating point can leave a latch metastable.
         lappend lines ".ic v(vc1)=$vc1_start v(vrect)=$vrect_start v(xdut.phase)=0"
-        lappend lines ".ic v(xdut.xctrl.q)=0 v(xdut.xctrl.qb)=$vrect_start"
     }
+    lappend lines ".ic v(xdut.xctrl.q)=0 v(xdut.xctrl.qb)=$vrect_start"
     lappend lines ".save v(vc1) v(vrect) v(rfp) v(rfn) v(xdut.phase) $save"
     lappend lines ".control"
+    lappend lines $before
     lappend lines "tran $step $tstop 0 $step"
     lappend lines $control
     lappend lines ".endc"
@@ -214,6 +222,15 @@ proc rf::threshold {name code threshold} {
     return [rf::value_at [file join $dir ${name}_vc1.txt] $time]
 }
 
+# Last time of a wrdata vector.
+proc rf::last_time {file} {
+    lassign [spice::table $file 1] times values
+    if {[llength $times] == 0} {
+        error "rf: $file holds no point"
+    }
+    return [lindex $times end]
+}
+
 # Value of a wrdata vector at TIME, interpolated.
 proc rf::value_at {file time} {
     lassign [spice::table $file 1] times values
@@ -234,10 +251,49 @@ proc rf::value_at {file time} {
     error "rf: $file ends before $time s"
 }
 
+# A wrdata vector resampled every STEP from 0 to UNTIL, interpolated, as a
+# flat list of times and values for a PWL source.
+proc rf::samples {file until step} {
+    if {$step <= 0 || $until <= 0} {
+        error "rf: samples need a positive step and end"
+    }
+    lassign [spice::table $file 1] times values
+    set count [expr {int(floor($until / $step * (1.0 + 1e-12)))}]
+    set points {}
+    set k 0
+    set previous {}
+    foreach t $times value $values {
+        while {$k <= $count && $k * $step <= $t} {
+            set time [expr {$k * $step}]
+            if {$previous eq {} || $t == [lindex $previous 0]} {
+                lappend points $time $value
+            } else {
+                lassign $previous t0 v0
+                lappend points $time [expr {$v0 + ($value - $v0) * ($time - $t0) / ($t - $t0)}]
+            }
+            incr k
+        }
+        set previous [list $t $value]
+    }
+    if {$k <= $count} {
+        error "rf: $file ends before [expr {$count * $step}] s"
+    }
+    return $points
+}
+
+# PWL source text of a flat list of times and values, four pairs a line.
+proc rf::pwl {points} {
+    set lines {}
+    for {set i 0} {$i < [llength $points]} {incr i 8} {
+        lappend lines [join [lrange $points $i [expr {$i + 7}]]]
+    }
+    return "pwl([join $lines "\n+ "])"
+}
+
 # Worst in-band frequency of this corner's tank, its best code and the
 # circuit's own VH there, as a dict.
 proc rf::plan {name threshold low high} {
-    set resonances [tank::resonances [tank::phase1] ${name}_codes]
+    set resonances [tank::warp [tank::resonances [tank::phase1] ${name}_codes] $rf::step]
     set worst [tank::worst_frequency $resonances $low $high]
     set code  [tank::best_code $worst $resonances]
     set vh    [rf::threshold ${name}_vh $code $threshold]

@@ -166,6 +166,20 @@ proc tank::band_step {resonances low high} {
     return $largest
 }
 
+# Resonances as a transient of time step STEP shows them: the trapezoidal
+# rule resonates an LC tank at atan(pi f h) / (pi h), 4.8 MHz below f at
+# 2.44 GHz and 10 ps. The transient benches choose their worst frequency
+# and codes from these, so that a code is not picked for a resonance that
+# the run does not have.
+proc tank::warp {resonances step} {
+    tank::numbers resonances $resonances
+    if {![string is double -strict $step] || $step <= 0} {
+        error "tank: time step must be a positive number, not '$step'"
+    }
+    set pi [expr {acos(-1.0)}]
+    return [lmap f $resonances {expr {atan($pi * $f * $step) / ($pi * $step)}}]
+}
+
 proc tank::best_code {freq resonances} {
     tank::numbers frequency [list $freq]
     tank::numbers resonances $resonances

@@ -12,10 +12,11 @@ stage lift VRECT (C2, 1 nF, off chip, beside a 1.8 MOhm load). Below VL
 
 This revision is the whole circuit as schematic transistors. The stage-1 pair
 runs from a tail that mirrors the reference's `ib1` under an amplitude
-regulation loop, and the reference and comparator were rebuilt around a
-core whose current is set by one element. There is no layout, no Verilog-A
-model and no datasheet yet, and several rows of the specification are still
-missed (section 3).
+regulation loop, a separate clamp rectifier on its own tap holds the tank's
+swing in Phase 2 and returns the carrier's surplus into C1, and the
+comparator decides about 1 us after its threshold. There is no layout, no
+Verilog-A model and no datasheet yet, and several rows of the specification
+are still missed (section 3).
 
 ## 1. Block diagram
 
@@ -24,7 +25,7 @@ missed (section 3).
    antenna  (8 nH)           guro_tune      guro_aux ── VAUX  │
             RFN ─┴───────────────┴──────────────┴─────────────┤
                                                               │
-                 guro_rect: stage 1 (tapped, oscillates) ── Y1 ── stage 2 ── Y2
+                 guro_rect: stage 1, clamp (both tapped) ── Y1 ── stage 2 ── Y2
                                                               │            │
    C1 ── VC1 ── S1 (Phase 2) ─────────────────────────────────┘            │
           │  └─ S2 (Phase 1) ──────────────────────────────────────────────┤
