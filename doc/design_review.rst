@@ -158,9 +158,8 @@ F27. The findings and their disposition are listed in the following table.
        detectors on the pins pull the pair's gate bias down as the swing
        grows. The Phase-1 bypass across the tail was removed, because it
        stayed closed while ``ib1`` started in the whole circuit (GURO
-       design failures, 2.9). The pair's share is 0.25 to 0.59 uA at tt.
-       Open: at ss_cold the detectors do not cut the pair, which draws up
-       to 29.6 uA.
+       design failures, 2.9). The pair's share is 0.21 to 0.60 uA at tt
+       and 0.66 uA at most at ff_hot. Open: 0.82 uA at ss_cold, 2.48 GHz.
      - ``phase2`` at every corner (``pair_share_ua``, project row
        ``phase2_pair_share``)
    * - F13
@@ -170,7 +169,7 @@ F27. The findings and their disposition are listed in the following table.
      - blocking
      - A separate tail-less clamp rectifier into Y1 on its own tap (near
        1.7) holds the tank at 0.92 to 0.93 V at tt at every band frequency
-       and returns 2.9 to 3.3 uA into C1; stage 2 of 1.4/2.8 um passes 6.8
+       and returns 2.0 to 3.3 uA into C1; stage 2 of 1.4/2.8 um passes 6.8
        to 7.3 uA there (GURO design failures, 1.12). Open: at ff_hot the
        clamp's LVT PMOS conduct below its knee and it draws from Y1.
      - ``phase2`` (tank peak swing, stage-1 return, stage-2 share at each
@@ -206,8 +205,8 @@ F27. The findings and their disposition are listed in the following table.
      - VL did not work, so the whole circuit never returned to Phase 1.
      - blocking
      - The hysteresis comes only from the divider segment that the phase
-       shorts; the comparator has none of its own. ``trim`` gives 57 to
-       117 mV over 20 samples at each corner.
+       shorts; the comparator has none of its own. ``trim`` gives 52.0 to
+       90.2 mV over 20 samples at each corner (CI run of this revision).
      - ``trim`` (``hyst_mv`` with mismatch); ``cycle`` at tt
    * - F18
      - The divider's compensation MIMs passed the carrier's ripple on VC1
@@ -233,9 +232,9 @@ F27. The findings and their disposition are listed in the following table.
      - At ff_hot and 2.40 GHz from 0 V, code 0 leaves the tank swinging
        65 to 80 mV and VAUX never rises.
      - blocking
-     - Not fixed: ``guro_aux``'s least charging current is -0.019 nA at
-       tt, +0.049 nA at ss_cold and -0.485 nA at ff_hot (``signoff run`` of
-       this revision); a single-stage redesign was judged out of reach at
+     - Not fixed: ``guro_aux``'s least charging current is +0.002 nA at
+       tt, +0.045 nA at ss_cold and -0.511 nA at ff_hot (CI run of this
+       revision); a single-stage redesign was judged out of reach at
        ff_hot with this topology.
      - ``aux`` (charging current at VAUX of 0.2, 0.4 and 0.6 V); model's
        cold start (pending)
@@ -280,7 +279,7 @@ F27. The findings and their disposition are listed in the following table.
      - blocking
      - The return into C1 no longer flows through the tail: a separate
        tail-less clamp rectifier on its own tap rectifies from VSS into Y1
-       (2.9 to 3.3 uA at tt, printed by ``phase2`` as the clamp's share).
+       (2.0 to 3.3 uA at tt, printed by ``phase2`` as the clamp's share).
        The tail's gate stays biased under the carrier.
      - ``phase2`` (tail node minimum, stage-1 return, clamp share);
        ``stability`` with the carrier on
@@ -298,9 +297,9 @@ F27. The findings and their disposition are listed in the following table.
        meet the tuning row at both outer corners.
      - blocking
      - ``tuning`` reruns code 0 with every MIM 10% larger and prints the
-       share that does not follow: 38.0 to 38.4% over the corners with the
-       final rectifier, and ``tuning_gap`` is met at every corner (10.34,
-       11.93 and 10.97 MHz, ``signoff run`` of this revision).
+       share that does not follow: 41.2 to 41.4% over the corners with the
+       clamp rectifier, and ``tuning_gap`` is met at every corner (10.34,
+       11.97 and 7.69 MHz, CI run of this revision).
      - ``tuning`` (share of the tank that does not follow the MIM)
    * - F28
      - With the pair's bias removed, the tank held only 0.76 to 0.93 V in

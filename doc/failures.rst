@@ -287,6 +287,16 @@ A row that is still missed keeps its numbered attempts here.
      0.6 V (a DC sweep of one device). Next: the clamp's PMOS with a
      higher threshold, and a tap that moves its knee with it.
 
+   The CI run of this revision confirms the tt figures with the worst
+   frequency at 2427.13 MHz and code 7 (2.10): draw 4.92 uA, output
+   4.81 uA, pair share 0.60 uA. It also shows a loss: ``oscillation`` with
+   five mismatch samples at tt (project row ``oscillation_mismatch``)
+   reads 8.3e-6, 3.5e-4 and 8.1e-4 V in three samples and 0.70 and
+   0.72 V in two, where every sample passed before the clamp. The clamp
+   is a tail-less cross-coupled pair, which a mismatch can latch, and a
+   latched side would load the tank through its on NMOS; no run has shown
+   this yet. Not fixed.
+
 2. Whole circuit
 ----------------
 
@@ -408,9 +418,28 @@ A row that is still missed keeps its numbered attempts here.
      3.2 us (hand run, tt); whether the pulse fires was not checked. Not
      kept.
 
-   Not fixed: the exit must come before VC1 falls below the level at
-   which ``ib1`` stops, which needs the faster comparator of 2.4, and
-   Phase 1 must restart from a swing of 0.3 to 0.4 V with Y1 near VC1.
+   - Attempt 2: the clamp rectifier of 1.12, the comparator of 3.14 and
+     the bypass removed (2.9). ``cycle`` at tt (2427.13 MHz, code 7,
+     ``signoff sim``): the decision comes at 0.44 us, Phase 2 holds from
+     0.47 to 2.92 us while VC1 falls from 0.618 to 0.517 V and VRECT rises
+     from 1.1994 to 1.2136 V, about 14 mV, so Phase 2 now charges C2.
+     After the exit VC1 steps to 0.5239 V and then sinks slowly
+     (0.5233 V at 5 us) while VRECT falls under its load, so C1 is not
+     recharged and no second entry comes within 5 us. A rerun of the
+     deck to 3.5 us with the rectifier's nodes saved (hand run, tt) shows
+     the swing falling from 0.84 V to 0.30 to 0.35 V within 0.3 us of the
+     exit, with Y1 at 0.36 V and Y2 at 0.53 V: stage 2, with only 0.17 V
+     between its rails, clamps the tank, the clamp rectifier's nodes stay
+     centred near 0.25 V where Phase 2 left them and do not rectify, and
+     Y1 falls by only about 35 mV/us. In the first Phase 1, from the
+     operating point, Y1 sat at 0.22 V, Y2 at 0.68 V and the swing at
+     0.85 V. Even with a prompt restart, recharging C1 from 0.52 to 0.60 V
+     at about 10 uA takes about 1.6 us, so the second entry would fall
+     near 5.3 us, beyond the 5 us window.
+
+   Not fixed: Phase 1 must restart after a Phase 2 with Y1 near VC1 (Y1
+   drained at the Phase-1 entry, as attempt 1 meant to do, and the clamp's
+   nodes given a DC path), and the window must grow to about 6 us.
 
 2.8 Threshold under the carrier read on a rounded ramp (row
    ``vh_carrier_shift``)

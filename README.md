@@ -52,32 +52,30 @@ The IP's pins are listed in the following table.
 
 Every locked row of the specification is listed below with its limit. All
 figures are from the schematic (no layout is extracted yet) and come from
-`signoff run signoff/guro.toml` on this revision, the run that CI repeats
-(`bash .ci/run`, which calls `make check`); the table that signoff writes is
-build/signoff/guro/spec/table.md. The `whole` figures at ss_cold and ff_hot
-come from `signoff sim signoff/guro.toml whole` at those corners, after the
-repair of the bench's log check (GURO design failures, 2.6). A row that is
-missed stands in `signoff/pending` with its reason, and GURO design failures (`doc/failures.rst`)
-keeps the attempts.
+`signoff run signoff/guro.toml` in the CI run of this revision (`bash .ci/run`,
+which calls `make check`); the table that signoff writes is
+build/signoff/guro/spec/table.md. A row that is missed stands in
+`signoff/pending` with its reason, and GURO design failures
+(`doc/failures.rst`) keeps the attempts.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `phase1_charge` | at least 1.0 uA | 12.9 | 9.0 | 0.43 (missed) |
-| `phase2_draw` | at most 6.0 uA | 7.33 (missed) | 29.9 (missed) | 1.52 |
-| `phase2_output` | at least 4.5 uA | 0.09 (missed) | -1.23 (missed) | -4.78 (missed) |
-| `oscillation` | at least 0.3 V | 0.699 | 2.6e-8 (missed) | 1.2e-4 (missed) |
-| `tuning_gap` | at most 12 MHz | 10.34 | 11.93 | 10.97 |
-| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.581 to 0.609 | 0.588 to 0.616 | 0.585 to 0.615 |
-| `hysteresis` | 50 to 120 mV, 20 samples | 78.8 to 99.1 | 79.4 to 116.8 | 57.1 to 82.5 |
-| `vh_untrimmed (printed)` | mean and 3 sigma, no limit | 0.524 to 0.720 | 0.510 to 0.712 | 0.508 to 0.776 |
-| `control_current` | at most 200 nA, tt only | 75.4 |  |  |
-| `comparator_current` | at most 100 nA, tt only | 29.6 |  |  |
-| `phase2_entry` | at most 1.5 us | 0.033 (not a real entry, see below) | 0.098 (not a real entry) | 0.063 (not a real entry) |
+| `phase1_charge` | at least 1.0 uA | 8.12 | 9.20 | 5.66 |
+| `phase2_draw` | at most 6.0 uA | 4.92 | 1.69 | 10.9 (missed) |
+| `phase2_output` | at least 4.5 uA | 4.81 | -1.08 (missed) | -1.90 (missed) |
+| `oscillation` | at least 0.3 V | 0.701 | 2.5e-8 (missed) | 1.9e-9 (missed) |
+| `tuning_gap` | at most 12 MHz | 10.34 | 11.97 | 7.69 |
+| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.584 to 0.616 | 0.593 to 0.617 | 0.582 to 0.619 |
+| `hysteresis` | 50 to 120 mV, 20 samples | 73.3 to 90.2 | 73.2 to 88.4 | 52.0 to 67.9 |
+| `vh_untrimmed (printed)` | mean and 3 sigma, no limit | 0.514 to 0.709 | 0.501 to 0.696 | 0.496 to 0.717 |
+| `control_current` | at most 200 nA, tt only | 118.0 |  |  |
+| `comparator_current` | at most 100 nA, tt only | 70.7 |  |  |
+| `phase2_entry` | at most 1.5 us | 0.474 | 0.104 (not a real entry, see below) | 0.407 |
 | `cycle_gain` | at least 0 mV, tt only | no value: no second entry within 5 us (missed) |  |  |
-| `reference_startup` | at most 0.50 V | 0.505 (missed) | core not running (missed) | 0.308 |
+| `reference_startup` | at most 0.50 V | 0.5002 (missed) | core not running (missed) | 0.298 |
 | `model_holds` | at least 1.2 V | no model yet | no model yet | no model yet |
 | `model_agreement` | at most 15 % | no model yet | no model yet | no model yet |
-| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | -0.096 (missed) | -0.044 (missed) | -0.069 (missed) |
+| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | -0.165 (missed) | -0.091 (missed) | 0.539 |
 | `cold_start (stretch)` | at most 2 ms, model | no model yet |  |  |
 
 The project adds rows of its own for the whole circuit, the switch block,
@@ -86,7 +84,7 @@ in the following table from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `vh_carrier_shift` | -1 to 1 mV | -2.03 (missed) | -2.03 (missed) | -2.10 (missed) |
+| `vh_carrier_shift` | -1 to 1 mV | -0.002 | -2.03 (missed) | -0.004 |
 | `switches_bbm_s2_s1` | at least 0 ns | 7.67 | 9.69 | 6.38 |
 | `switches_bbm_s2_s3` | at least 0 ns | 5.99 | 7.28 | 5.12 |
 | `switches_bbm_s3_s2` | at least 0 ns | 12.6 | 17.2 | 9.17 |
@@ -95,19 +93,19 @@ in the following table from the same run.
 | `vrect_loss_phase1` | at most 20 nA | 0.56 | 0.08 | 15.5 |
 | `switches_powerup` | 1 | 1 | 1 | 1 |
 | `core_spread` | at most 20 % | 8.9 | 45.9 (missed) | 4.8 |
-| `first_close` | at least 0.56 V | 0.618 | 0.618 | no close (missed) |
-| `first_close_slow` | at least 0.56 V | no close (missed) | 0.591 | VC1 below 0.3 V (missed) |
-| `vaux_strapped` | at least 1.2 V | 0.0027 (missed) | 0.0008 (missed) | 0.0094 (missed) |
+| `first_close` | at least 0.56 V | 0.601 | 0.606 | no close (missed) |
+| `first_close_slow` | at least 0.56 V | no close (missed) | 0.589 | VC1 below 0.3 V (missed) |
+| `vaux_strapped` | at least 1.2 V | 0.0124 (missed) | 0.0008 (missed) | 0.0402 (missed) |
 | `vaux_clamp` | at most 1.95 V | 1.772 | 1.928 | 1.548 |
-| `aux_charge_least (stretch)` | at least 0 nA | -0.019 (missed) | 0.049 | -0.485 (missed) |
-| `pair_share` | at most 0.8 uA | 0.34 | 29.6 (missed) | 0.52 |
-| `oscillation_ib1_low` | at least 0.3 V, ss_cold | | 3.8e-9 (missed) | |
-| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 0.689 to 0.739 |  |  |
-| `oscillation_typical` | at least 0.3 V, tt | 0.699 |  |  |
-| `amplitude_loop_settles` | 1 | 0 (missed) | 0 (missed) | 0 (missed) |
+| `aux_charge_least (stretch)` | at least 0 nA | 0.002 | 0.045 | -0.511 (missed) |
+| `pair_share` | at most 0.8 uA | 0.60 | 0.82 (missed) | 0.66 |
+| `oscillation_ib1_low` | at least 0.3 V, ss_cold | | 4.5e-12 (missed) | |
+| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 8.3e-6 to 0.724 (missed in 3) |  |  |
+| `oscillation_typical` | at least 0.3 V, tt | 0.701 |  |  |
+| `amplitude_loop_settles` | 1 | 0 (missed) | 0 (missed) | no value (missed) |
 | `amplitude_loop_overshoot` | at most 30 % | not settled (missed) | not settled (missed) | not settled (missed) |
-| `amplitude_loop_carrier_settles` | 1 | 1 | 0 (missed) | 1 |
-| `amplitude_loop_carrier_overshoot` | at most 30 % | 37.4 (missed) | not settled (missed) | 69.3 (missed) |
+| `amplitude_loop_carrier_settles` | 1 | 1 | 1 | 1 |
+| `amplitude_loop_carrier_overshoot` | at most 30 % | not settled before the step (missed) | not settled before the step (missed) | 35.4 (missed) |
 | `vrect_clamp_settles` | 1 | 1 | 0 (missed) | 1 |
 | `vrect_clamp_overshoot` | at most 30 % | not settled before the step (missed) | not settled (missed) | 4.2 |
 
@@ -116,18 +114,19 @@ Notes on the figures:
 - The RF benches other than `aux` run at ngspice's default tolerance and
   are not yet shown to be converged; this stands in `signoff/pending`.
   `aux` runs at a relative tolerance of 1e-4, where its cold-start figure
-  is an upper bound (GURO design failures, 4.3).
-- `phase2_entry` reads a few tens of ns at every corner because the
-  decision comes at once from the preset. That is not a real entry: the
-  comparator decides about 2.1 us after its threshold is passed, so the
-  slow ramp that finds VH reads it above the static threshold and the
-  preset 2 mV below it already lies above that threshold. The row
-  `vh_carrier_shift` shows it.
+  is an upper bound (GURO design failures, 4.3). The transient benches take
+  their worst frequency and codes from the AC resonances warped to their
+  10 ps step, since the trapezoidal rule resonates the tank 4.8 MHz lower
+  (GURO design failures, 2.10).
+- `phase2_entry` is a real entry at tt and ff_hot (decision at 0.44 and
+  0.38 us). At ss_cold the comparator decides about 1.9 us after its
+  threshold, so the slow ramp that finds VH reads it high and the decision
+  comes at once from the preset; `vh_carrier_shift` shows it.
 - `cycle` runs the whole circuit at tt from 2 mV below VH at the worst
-  frequency (2431.87 MHz, code 7) for 5 us. Phase 2 holds to 2.13 us while
-  VC1 falls to 0.487 V and VRECT rises from 1.2000 to 1.2024 V; after the
-  exit VC1 stays near 0.492 V, so no second entry comes and the row has no
-  value (GURO design failures, 2.7).
+  frequency (2427.13 MHz, code 7) for 5 us. Phase 2 holds from 0.47 to
+  2.92 us and VRECT rises from 1.1994 to 1.2136 V; after the exit Phase 1
+  does not recharge C1 (0.523 V at 5 us), so no second entry comes and the
+  row has no value (GURO design failures, 2.7).
 - `first_close` and `first_close_slow` count a decision only once VC1 has
   reached 0.3 V, since below that no switch can close; a phase that is
   already high at 0.3 V counts as a close at 0.3 V.
@@ -156,9 +155,11 @@ failure stands in `signoff/pending`. The locked limits in
 
 The longest single run is the `cycle` bench (the whole circuit, 5 us of RF
 at the typical corner, 22 minutes of one core in the CI run of this
-revision's benches). That CI run took 37 minutes on 8 cores, 36 of them in
-`signoff run`, and about 265 minutes of CPU; on 2 cores that is about 130
-minutes, over CI's 120-minute bound, which stands in `signoff/pending`.
+revision). That CI run took 33 minutes on 8 cores, 32 of them in
+`signoff run`, and about 220 minutes of CPU. The previous revision's CI run,
+at about 265 minutes of CPU, took 128 minutes pinned to 2 cores, so this one
+is estimated at about 106 minutes there; it has not been run on 2 cores, and
+`signoff/pending` keeps it open.
 
 GURO contains no synthesisable logic. The phase decision, the level shifters
 and the trim switches are transistor-level and run below 0.6 V, where the
