@@ -292,10 +292,15 @@ A row that is still missed keeps its numbered attempts here.
    4.81 uA, pair share 0.60 uA. It also shows a loss: ``oscillation`` with
    five mismatch samples at tt (project row ``oscillation_mismatch``)
    reads 8.3e-6, 3.5e-4 and 8.1e-4 V in three samples and 0.70 and
-   0.72 V in two, where every sample passed before the clamp. The clamp
-   is a tail-less cross-coupled pair, which a mismatch can latch, and a
-   latched side would load the tank through its on NMOS; no run has shown
-   this yet. Not fixed.
+   0.72 V in two, where every sample passed before the clamp. The
+   operating points of samples 1 (failing) and 4 (passing) show the
+   clamp's nodes balanced within 3 mV, so the clamp does not latch; the
+   stage-1 nodes sit at 0.28 V in sample 1 against 0.11 V in sample 4, and
+   the pair idles at 34, 61 and 35 uA in the failing samples against 51 and
+   88 uA in the passing ones (operating points of the CI decks rerun by
+   hand, tt). A likely cause, not shown by a run, is that the clamp and the
+   larger stage 2 load the tank more, which leaves the pair less margin for
+   its mismatch. Not fixed.
 
 2. Whole circuit
 ----------------
