@@ -168,9 +168,10 @@ F27. The findings and their disposition are listed in the following table.
        the tank's amplitude is free.
      - blocking
      - A separate tail-less clamp rectifier into Y1 on its own tap (near
-       1.7) holds the tank at 0.92 to 0.93 V at tt at every band frequency
-       and returns 2.0 to 3.3 uA into C1; stage 2 of 1.4/2.8 um passes 6.8
-       to 7.3 uA there (GURO design failures, 1.12). Open: at ff_hot the
+       1.7) holds the tank at 0.907 to 0.929 V at tt at every band frequency
+       and returns 2.0 to 3.3 uA into C1; stage 2 of 1.4/2.8 um passes 5.7
+       to 7.3 uA there (CI run of this revision, schematic; GURO design
+       failures, 1.12). Open: at ff_hot the
        clamp's LVT PMOS conduct below its knee and it draws from Y1.
      - ``phase2`` (tank peak swing, stage-1 return, stage-2 share at each
        frequency and corner)
@@ -306,8 +307,9 @@ F27. The findings and their disposition are listed in the following table.
        Phase 2 and stage 2 ran backwards at two of three frequencies.
      - blocking
      - A separate clamp rectifier on a tap near 1.7 (see F13): the tank
-       holds 0.92 to 0.93 V at tt at 2.40, 2.44, 2.48 GHz and the worst
-       frequency, and the draw and output rows are met there. Open: the
+       holds 0.907 to 0.929 V at tt at 2.40, 2.44, 2.48 GHz and the worst
+       frequency, and the draw and output rows are met there (CI run of
+       this revision, schematic). Open: the
        swing lies below the 0.95 V of the budget, and the rows are missed
        at ss_cold and ff_hot.
      - ``phase2`` (tank peak swing, stage-1 node peaks against Y1)

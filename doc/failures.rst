@@ -495,7 +495,9 @@ A row that is still missed keeps its numbered attempts here.
    time step. ``phase2`` at tt then runs the worst frequency at 2427.13
    MHz with code 7 and meets its rows: 0.907 V, draw 4.29 uA, output
    4.81 uA. The tuning row still reads the AC resonances, and the
-   convergence of the RF figures with the step stays open.
+   convergence of the RF figures with the step stays open. The miss with
+   code 8 stays listed: a shift of the tank's resonance of that size under
+   the carrier, numerical or real, costs both rows.
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------

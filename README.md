@@ -155,8 +155,9 @@ failure stands in `signoff/pending`. The locked limits in
 
 The longest single run is the `cycle` bench (the whole circuit, 5 us of RF
 at the typical corner, 22 minutes of one core in the CI run of this
-revision). That CI run took 33 minutes on 8 cores, 32 of them in
-`signoff run`, and about 220 minutes of CPU. The previous revision's CI run,
+revision). That CI run took 32 minutes on 8 cores, 30 of them in
+`signoff run`, and about 220 minutes of CPU, so it is 2 minutes over the
+30-minute aim. The previous revision's CI run,
 at about 265 minutes of CPU, took 128 minutes pinned to 2 cores, so this one
 is estimated at about 106 minutes there; it has not been run on 2 cores, and
 `signoff/pending` keeps it open.
