@@ -5,7 +5,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := tuning phase1 phase2 oscillation trim control startup whole cycle \
             switches aux aux_charging stability
 SIGNOFF  := signoff
-RUN_TIME := about 20 minutes
+RUN_TIME := about 25 minutes
 
 .PHONY: check test signoff run tt ss_cold ff_hot
 

@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] lib band.tcl]
 source [file join [file dirname [info script]] lib cycle.tcl]
 
 set threshold 4
-# 5 us: with a 3 us window Phase 2 ended at 2.13 us and the second entry
-# had not come by the window's end, so there was no whole cycle to judge
-set tstop     5e-6
+# 6 us: the first exit comes near 3 us and C1 then needs about 1.3 us to
+# climb back from VL to VH; the run stops 50 ns after the second entry
+set tstop     6e-6
 
 if {[catch {
     set plan [rf::plan cycle $threshold $band_low $band_high]
@@ -15,15 +15,37 @@ if {[catch {
 
     #---- one cycle from VH less 2 mV ------------------------------------------
     # The decision is read as phase against half of VC1, its own supply.
+    # The run stops at the first entry, the exit and the second entry in
+    # turn, and ends 50 ns after the second entry; the phase swings from
+    # VSS to VC1, and 0.3 and 0.2 V lie either side of its midpoint.
     set dir [spice::workdir]
-    set control [join [list \
+    set before "stop when v(xdut.phase) > 0.3"
+    set next {}
+    foreach condition {"v(xdut.phase) < 0.2" "v(xdut.phase) > 0.3"} {
+        lappend next \
+            "let tlast = time\[length(time) - 1\]" \
+            "if tlast < [expr {0.999 * $tstop}]" \
+            "  delete all" \
+            "  stop when $condition" \
+            "  resume" \
+            "end"
+    }
+    lappend next \
+        "let tlast = time\[length(time) - 1\]" \
+        "if tlast < [expr {0.999 * $tstop}]" \
+        "  let tmore = tlast + 50n" \
+        "  delete all" \
+        "  stop when time > \$&tmore" \
+        "  resume" \
+        "end"
+    set control [join [concat $next [list \
         "let decision = v(xdut.phase) - 0.5 * v(vc1)" \
         "wrdata [file join $dir cycle_decision.txt] decision" \
         "wrdata [file join $dir cycle_vrect.txt] v(vrect)" \
-        "wrdata [file join $dir cycle_vc1.txt] v(vc1)"] \n]
+        "wrdata [file join $dir cycle_vc1.txt] v(vc1)"]] \n]
     set deck [rf::top_deck [dict create frf $worst prf_dbm [rf::power] code $code \
                  threshold $threshold vc1_start [expr {$vh - 0.002}] tstop $tstop \
-                 control $control]]
+                 before $before control $control]]
     spice::run cycle_run $deck
 
     set vrect [spice::table [file join $dir cycle_vrect.txt] 1]

@@ -208,6 +208,9 @@ F27. The findings and their disposition are listed in the following table.
      - The hysteresis comes only from the divider segment that the phase
        shorts; the comparator has none of its own. ``trim`` gives 52.0 to
        90.2 mV over 20 samples at each corner (CI run of this revision).
+       ``guro_ctrl`` drains Y1 at each Phase-1 entry. Open: at tt the
+       circuit leaves Phase 2 at VL but Phase 1 does not recharge C1
+       (GURO design failures, 2.7 and 2.11).
      - ``trim`` (``hyst_mv`` with mismatch); ``cycle`` at tt
    * - F18
      - The divider's compensation MIMs passed the carrier's ripple on VC1
@@ -261,7 +264,7 @@ F27. The findings and their disposition are listed in the following table.
      - ``cycle`` prints the timeline and takes the gain over a whole cycle,
        or over its window where Phase 2 holds throughout, and says which;
        a window that ends in Phase 1 after an exit is an error. Its window
-       is 5 us. ``whole`` stops its entry run 0.2 us after S1 closes, and
+       is 6 us, and the run stops 50 ns after the second entry. ``whole`` stops its entry run 0.2 us after S1 closes, and
        ``trim`` steps its slow ramps more coarsely (GURO design failures,
        2.5). Open: the CI time on 2 cores (README).
      - ``cycle`` at tt; CI wall time printed by ``.ci/run``

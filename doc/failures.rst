@@ -442,9 +442,48 @@ A row that is still missed keeps its numbered attempts here.
      at about 10 uA takes about 1.6 us, so the second entry would fall
      near 5.3 us, beyond the 5 us window.
 
-   Not fixed: Phase 1 must restart after a Phase 2 with Y1 near VC1 (Y1
-   drained at the Phase-1 entry, as attempt 1 meant to do, and the clamp's
-   nodes given a DC path), and the window must grow to about 6 us.
+   - Attempt 3: Y1 drained at the Phase-1 entry, and the stage-1 pair cut
+     in Phase 1. From a Phase-1 preset with Y1 at VC1 (0.52 V) the tank
+     held 0.39 to 0.43 V until Y1 had sunk to 0.25 V, 1.3 us later, and
+     then recovered to 0.82 V (hand run, tt, code 7). Three parts were
+     tried:
+
+     a. Kept: ``guro_ctrl`` drains Y1 into VSS through two 2/0.15 um NMOS
+        in series, gated by S1's gate and by a slow inverted copy of it,
+        a pulse of about 18 ns after S1 opens. From a Phase-2 preset
+        Y1 stands at 0.25 to 0.29 V 30 ns after S1's gate rises (hand
+        runs, tt, codes 7 and 8). ``cycle`` with this alone (``signoff
+        sim``, tt, 2427.13 MHz, code 7, window 6 us): Phase 2 from about
+        0.47 to 2.92 us, VC1 from 0.618 to 0.517 V, VRECT from 1.1993 V
+        to 1.2136 V; after the exit VC1 rises to 0.5210 V and then stays
+        there (0.5204 V at 6 us), and VRECT falls to 1.2110 V. No second
+        entry.
+     b. Not kept: ``ib1`` left on in Phase 1, a tail switch opened in
+        Phase 1 by a flag read off Y1 in ``guro_rect``, and the pair's
+        gate bias held at VSS in Phase 1. AC at the Phase-1 operating
+        point moved code 7's resonance from 2441.9 to 2495.9 MHz, because
+        the gate bias fell from 0.30 V to 0. Every plan moved by 2 to 3
+        codes; ``phase2`` at tt then drew 39.7 to 46.9 uA, the pair 38.5
+        to 47.1 uA at swings of 0.47 to 0.65 V, and ``phase1`` at tt gave
+        0.50 and 3.31 uA at 2.40 and 2.48 GHz (``signoff sim``, tt).
+     c. Not kept: as b, with the gate bias handed to a 10/1 um NMOS diode
+        in Phase 1 (0.33 V, code 7 at 2443.3 MHz by AC). ``phase1`` at tt
+        rose to 10.67 and 12.84 uA at 2.40 and 2.48 GHz and ``phase2`` met
+        its rows at 2.40 and 2.44 GHz, but ``cycle`` (tt, 2426.36 MHz,
+        code 7) still stalled: Phase 2 from under 0.5 us to 3.2 us, VC1
+        from 0.610 to 0.514 V, VRECT from 1.1996 to 1.2110 V, then VC1 near
+        0.518 V to the end (0.5167 V at 6 us).
+     d. Not kept: as b, with ``ib1``'s diode in ``guro_ref`` kept biased
+        and only its output switched off in Phase 1, and no clamp on the
+        gate bias (code 7 at 2443.3 MHz by AC). The worst frequency moved
+        to 2427.70 MHz, where the nearest code is 8, and at tt
+        ``phase2_output`` fell to 2.93 uA and ``pair_share`` rose to
+        1.35 uA at a swing of 0.885 V; ``phase1`` at ff_hot read
+        -1.23 uA (``signoff run``, stopped after these benches).
+
+   Not fixed after three attempts: Phase 1 restarts on the low branch of
+   a tank whose resonance moves with its swing (2.11). The window is now
+   6 us and the run stops 50 ns after the second entry.
 
 2.8 Threshold under the carrier read on a rounded ramp (row
    ``vh_carrier_shift``)
@@ -479,6 +518,10 @@ A row that is still missed keeps its numbered attempts here.
    to start in each Phase 2, so without the carrier the pair cannot start
    the oscillation in a short Phase 2; ``ib1``'s mirror must stay biased
    in Phase 1 at a cost that the control's Phase-1 budget allows.
+   Keeping the diode of ``guro_ref`` biased and switching only its output
+   (2.7 attempt 3d) raised the pair's Phase-1 gate bias from 0.30 to
+   0.34 V, and with it the tank's resonance, and cost two rows at tt;
+   not kept.
 
 2.10 Code chosen for a resonance that the transient does not have (rows
    ``phase2_draw``, ``phase2_output`` and ``pair_share`` at tt)
@@ -498,6 +541,38 @@ A row that is still missed keeps its numbered attempts here.
    convergence of the RF figures with the step stays open. The miss with
    code 8 stays listed: a shift of the tank's resonance of that size under
    the carrier, numerical or real, costs both rows.
+
+2.11 Phase 1 restarts on the low branch of a bistable tank (row
+   ``cycle_gain``, open)
+   Decks from a Phase-2 preset (VC1 0.51 V, Y1 0.51 V, Y2 1.2 V) with the
+   circuit of 2.7 attempt 3c, hand runs at tt, 2427.13 MHz: with code 7
+   the swing falls from 0.88 to 0.34 V in the 200 ns after S2 closes and
+   stays there, and C1 gains nothing; with code 8 it dips to 0.71 V and
+   recovers to 0.87 V, and C1 charges at 55 to 65 mV/us. The tank's
+   fundamental against the source's sine sits at -176 degrees where code
+   7 charges from a Phase-1 preset (the committed circuit), at 175
+   degrees with code 8, and at -105 degrees in the stalled state (-104
+   degrees in the committed circuit's stall of attempt 3): the stalled tank is about 70
+   degrees off, so its resonance has moved far from the carrier. An
+   estimate from the same runs of each branch's differential capacitance
+   on the tank, from the voltage across its coupling MIM, gives stalled
+   against charging: stage-1 NMOS gates 29.1 and 36.8 fF, stage-1 tap
+   69.1 and 72.6, clamp 18.0 and 20.8, stage 2 3.6 and 4.9, stage-1 PMOS
+   gates 23.2 and 24.5 fF. About 16 fF, 3% of the tank, comes with the
+   swing, so the resonance moves by about 1.5%, some 35 MHz, more than
+   a step of the bank. With the carrier below a code's small-signal
+   resonance (code 7), a larger swing pulls the resonance towards the
+   carrier and two states hold; with the carrier above it (code 8) only
+   one does. The worst frequency lies midway between two codes, so which
+   code the plan takes flips with a shift of under 1 MHz (2.7 attempt
+   3d), and Phase 2 prefers code 7 (2.10). The same shift makes the
+   pair's gate bias in Phase 1, a leakage level near 0.30 V, part of the
+   plan: at 0 V the AC resonance moves by 54 MHz.
+
+   Open: the tank needs less capacitance that moves with the swing,
+   chiefly the stage-1 NMOS gates behind their 0.3 pF couplers and the
+   tap's junctions, or a plan and a production trim that take the
+   resonance at the swing.
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------

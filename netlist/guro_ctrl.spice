@@ -87,6 +87,21 @@ x1in   m1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1
 x1op   g1    m1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 x1on   g1    m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
+*---- Y1 drain at the Phase-1 entry --------------------------------------------
+* Phase 2 leaves Y1 at VC1 and S2 then brings Y2 to VC1, so stage 2 sits
+* between equal rails and held the tank near 0.4 V until Y1 had sunk to
+* about 0.25 V, 1.3 us at tt. A pulse while g1 has risen and its slow copy
+* gy has not yet fallen pulls Y1 down to its Phase-1 level before S2
+* closes: 0.25 to 0.29 V within 30 ns (tt).
+* 0.42/8 against 50 fF: gy falls about 18 ns after g1 rises (tt)
+xydp   gy    g1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
+xydn   gy    g1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
+xcgy   gy    vss   sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+* 2/0.15 in series at VMAX of 1.2 V; standard threshold, since the top
+* one holds VC1 off in Phase 2
+xyd1   y1    g1    yd    vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xyd2   yd    gy    vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+
 *---- switches -----------------------------------------------------------------
 * S1: 90 um in three parts, 3.3 mV at 6 uA and VC1 0.52 V (tt), 15 mV at ss_cold; wider costs gate charge
 xms1a  y1    g1    vc1   vc1   sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.6   ps=60.6

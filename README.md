@@ -71,7 +71,7 @@ build/signoff/guro/spec/table.md. A row that is missed stands in
 | `control_current` | at most 200 nA, tt only | 118.0 |  |  |
 | `comparator_current` | at most 100 nA, tt only | 70.7 |  |  |
 | `phase2_entry` | at most 1.5 us | 0.474 | 0.104 (not a real entry, see below) | 0.407 |
-| `cycle_gain` | at least 0 mV, tt only | no value: no second entry within 5 us (missed) |  |  |
+| `cycle_gain` | at least 0 mV, tt only | no value: no second entry within 6 us (missed) |  |  |
 | `reference_startup` | at most 0.50 V | 0.5002 (missed) | core not running (missed) | 0.298 |
 | `model_holds` | at least 1.2 V | no model yet | no model yet | no model yet |
 | `model_agreement` | at most 15 % | no model yet | no model yet | no model yet |
@@ -123,10 +123,13 @@ Notes on the figures:
   threshold, so the slow ramp that finds VH reads it high and the decision
   comes at once from the preset; `vh_carrier_shift` shows it.
 - `cycle` runs the whole circuit at tt from 2 mV below VH at the worst
-  frequency (2427.13 MHz, code 7) for 5 us. Phase 2 holds from 0.47 to
-  2.92 us and VRECT rises from 1.1994 to 1.2136 V; after the exit Phase 1
-  does not recharge C1 (0.523 V at 5 us), so no second entry comes and the
-  row has no value (GURO design failures, 2.7).
+  frequency (2427.13 MHz, code 7) for up to 6 us and stops 50 ns after the
+  second entry. Phase 2 holds from 0.47 to 2.92 us and VRECT rises from
+  1.1994 to 1.2136 V; `guro_ctrl` then drains Y1, but Phase 1 does not
+  recharge C1 (0.5204 V at 6 us), so no second entry comes and the row has
+  no value. Hand runs show Phase 1 restarting on the low branch of a tank
+  whose resonance moves with its swing (GURO design failures, 2.7 and
+  2.11).
 - `first_close` and `first_close_slow` count a decision only once VC1 has
   reached 0.3 V, since below that no switch can close; a phase that is
   already high at 0.3 V counts as a close at 0.3 V.
@@ -137,7 +140,7 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under
 `$PDK_ROOT`, ngspice 45 and `signoff`:
 
 ```
-make run      # the whole circuit at tt over one cycle or its window, about 20 minutes
+make run      # the whole circuit at tt over one cycle or its window, about 25 minutes
 bash .ci/run  # installs what is missing, runs make check, prints the open items
 ```
 
