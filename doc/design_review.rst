@@ -159,7 +159,8 @@ F27. The findings and their disposition are listed in the following table.
        grows. The Phase-1 bypass across the tail was removed, because it
        stayed closed while ``ib1`` started in the whole circuit (GURO
        design failures, 2.9). The pair's share is 0.21 to 0.60 uA at tt
-       and 0.66 uA at most at ff_hot. Open: 0.82 uA at ss_cold, 2.48 GHz.
+       and 0.65 uA at most at ff_hot. Open: 12.38 uA at ss_cold at the
+       worst frequency (GURO design failures, 2.11).
      - ``phase2`` at every corner (``pair_share_ua``, project row
        ``phase2_pair_share``)
    * - F13

@@ -457,7 +457,8 @@ A row that is still missed keeps its numbered attempts here.
         0.47 to 2.92 us, VC1 from 0.618 to 0.517 V, VRECT from 1.1993 V
         to 1.2136 V; after the exit VC1 rises to 0.5210 V and then stays
         there (0.5204 V at 6 us), and VRECT falls to 1.2110 V. No second
-        entry.
+        entry. The switch block's Phase-1 loss from VRECT at ff_hot rose
+        from 15.5 to 16.5 nA (limit 20 nA).
      b. Not kept: ``ib1`` left on in Phase 1, a tail switch opened in
         Phase 1 by a flag read off Y1 in ``guro_rect``, and the pair's
         gate bias held at VSS in Phase 1. AC at the Phase-1 operating
@@ -569,10 +570,29 @@ A row that is still missed keeps its numbered attempts here.
    pair's gate bias in Phase 1, a leakage level near 0.30 V, part of the
    plan: at 0 V the AC resonance moves by 54 MHz.
 
-   Open: the tank needs less capacitance that moves with the swing,
-   chiefly the stage-1 NMOS gates behind their 0.3 pF couplers and the
-   tap's junctions, or a plan and a production trim that take the
-   resonance at the swing.
+   The committed circuit from the same preset (code 7, 2427.13 MHz) also
+   stalls, at 0.33 V from 350 ns. With the NMOS gates' couplers cut from
+   12 to 8 um, which raises every code's AC resonance by about 25 MHz,
+   and the carrier at the same place between codes 8 and 9 (2432.2 MHz,
+   code 8), the tank still fell to 0.41 V (hand runs, tt, 0.8 us), so
+   the gates are not the only cause.
+
+   The block benches show the same two states. The Y1 drain of 2.7
+   attempt 3a adds nothing at the tank's pins and is idle in the block
+   benches, yet with it the least ``phase1`` figure moved from 9.20 to
+   6.12 uA at ss_cold and from 5.66 to 2.31 uA at ff_hot, and ``phase2``
+   at the ss_cold worst frequency (2439.79 MHz, code 2) moved from the
+   low state (about 0.4 V) to the high one (0.95 V, the pair at 12.4 uA,
+   draw 11.79 uA); the tt figures did not move, but ``oscillation``
+   with five mismatch samples at tt failed in four samples instead of
+   three (CI runs before and after the drain).
+   Which state a transient from the operating point reaches thus turns on
+   details outside the circuit's function, and the RF figures at the
+   worst frequencies are not yet trustworthy to that extent.
+
+   Open: the tank needs less capacitance that moves with the swing, or a
+   plan and a production trim that take the resonance at the swing; which
+   parts of the rectifier must change is not yet known.
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------

@@ -60,22 +60,22 @@ build/signoff/guro/spec/table.md. A row that is missed stands in
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `phase1_charge` | at least 1.0 uA | 8.12 | 9.20 | 5.66 |
-| `phase2_draw` | at most 6.0 uA | 4.92 | 1.69 | 10.9 (missed) |
-| `phase2_output` | at least 4.5 uA | 4.81 | -1.08 (missed) | -1.90 (missed) |
-| `oscillation` | at least 0.3 V | 0.701 | 2.5e-8 (missed) | 1.9e-9 (missed) |
+| `phase1_charge` | at least 1.0 uA | 8.12 | 6.12 | 2.31 |
+| `phase2_draw` | at most 6.0 uA | 4.92 | 11.79 (missed) | 10.9 (missed) |
+| `phase2_output` | at least 4.5 uA | 4.81 | -1.08 (missed) | -5.12 (missed) |
+| `oscillation` | at least 0.3 V | 0.701 | 1.1e-8 (missed) | 1.9e-9 (missed) |
 | `tuning_gap` | at most 12 MHz | 10.34 | 11.97 | 7.69 |
 | `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.584 to 0.616 | 0.593 to 0.617 | 0.582 to 0.619 |
 | `hysteresis` | 50 to 120 mV, 20 samples | 73.3 to 90.2 | 73.2 to 88.4 | 52.0 to 67.9 |
 | `vh_untrimmed (printed)` | mean and 3 sigma, no limit | 0.514 to 0.709 | 0.501 to 0.696 | 0.496 to 0.717 |
 | `control_current` | at most 200 nA, tt only | 118.0 |  |  |
 | `comparator_current` | at most 100 nA, tt only | 70.7 |  |  |
-| `phase2_entry` | at most 1.5 us | 0.474 | 0.104 (not a real entry, see below) | 0.407 |
+| `phase2_entry` | at most 1.5 us | 0.474 | 0.104 (not a real entry, see below) | 0.360 |
 | `cycle_gain` | at least 0 mV, tt only | no value: no second entry within 6 us (missed) |  |  |
 | `reference_startup` | at most 0.50 V | 0.5002 (missed) | core not running (missed) | 0.298 |
 | `model_holds` | at least 1.2 V | no model yet | no model yet | no model yet |
 | `model_agreement` | at most 15 % | no model yet | no model yet | no model yet |
-| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | -0.165 (missed) | -0.091 (missed) | 0.539 |
+| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | -0.165 (missed) | -0.091 (missed) | -0.670 (missed) |
 | `cold_start (stretch)` | at most 2 ms, model | no model yet |  |  |
 
 The project adds rows of its own for the whole circuit, the switch block,
@@ -84,28 +84,28 @@ in the following table from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `vh_carrier_shift` | -1 to 1 mV | -0.002 | -2.03 (missed) | -0.004 |
-| `switches_bbm_s2_s1` | at least 0 ns | 7.67 | 9.69 | 6.38 |
+| `vh_carrier_shift` | -1 to 1 mV | -0.002 | -2.03 (missed) | -0.003 |
+| `switches_bbm_s2_s1` | at least 0 ns | 7.70 | 9.72 | 6.51 |
 | `switches_bbm_s2_s3` | at least 0 ns | 5.99 | 7.28 | 5.12 |
 | `switches_bbm_s3_s2` | at least 0 ns | 12.6 | 17.2 | 9.17 |
 | `vrect_clamp` | at most 1.95 V | 1.568 | 1.575 | 1.691 |
 | `vrect_clamp_leakage` | at most 20 nA | 0.41 | 0.04 | 5.74 |
-| `vrect_loss_phase1` | at most 20 nA | 0.56 | 0.08 | 15.5 |
+| `vrect_loss_phase1` | at most 20 nA | 0.56 | 0.08 | 16.5 |
 | `switches_powerup` | 1 | 1 | 1 | 1 |
 | `core_spread` | at most 20 % | 8.9 | 45.9 (missed) | 4.8 |
 | `first_close` | at least 0.56 V | 0.601 | 0.606 | no close (missed) |
 | `first_close_slow` | at least 0.56 V | no close (missed) | 0.589 | VC1 below 0.3 V (missed) |
-| `vaux_strapped` | at least 1.2 V | 0.0124 (missed) | 0.0008 (missed) | 0.0402 (missed) |
+| `vaux_strapped` | at least 1.2 V | 0.0124 (missed) | 0.0008 (missed) | 0.0396 (missed) |
 | `vaux_clamp` | at most 1.95 V | 1.772 | 1.928 | 1.548 |
 | `aux_charge_least (stretch)` | at least 0 nA | 0.002 | 0.045 | -0.511 (missed) |
-| `pair_share` | at most 0.8 uA | 0.60 | 0.82 (missed) | 0.66 |
-| `oscillation_ib1_low` | at least 0.3 V, ss_cold | | 4.5e-12 (missed) | |
-| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 8.3e-6 to 0.724 (missed in 3) |  |  |
+| `pair_share` | at most 0.8 uA | 0.60 | 12.38 (missed) | 0.65 |
+| `oscillation_ib1_low` | at least 0.3 V, ss_cold | | 3.7e-9 (missed) | |
+| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 4.4e-5 to 0.753 (missed in 4) |  |  |
 | `oscillation_typical` | at least 0.3 V, tt | 0.701 |  |  |
 | `amplitude_loop_settles` | 1 | 0 (missed) | 0 (missed) | no value (missed) |
 | `amplitude_loop_overshoot` | at most 30 % | not settled (missed) | not settled (missed) | not settled (missed) |
 | `amplitude_loop_carrier_settles` | 1 | 1 | 1 | 1 |
-| `amplitude_loop_carrier_overshoot` | at most 30 % | not settled before the step (missed) | not settled before the step (missed) | 35.4 (missed) |
+| `amplitude_loop_carrier_overshoot` | at most 30 % | not settled before the step (missed) | not settled before the step (missed) | 38.4 (missed) |
 | `vrect_clamp_settles` | 1 | 1 | 0 (missed) | 1 |
 | `vrect_clamp_overshoot` | at most 30 % | not settled before the step (missed) | not settled (missed) | 4.2 |
 
@@ -119,7 +119,7 @@ Notes on the figures:
   10 ps step, since the trapezoidal rule resonates the tank 4.8 MHz lower
   (GURO design failures, 2.10).
 - `phase2_entry` is a real entry at tt and ff_hot (decision at 0.44 and
-  0.38 us). At ss_cold the comparator decides about 1.9 us after its
+  0.33 us). At ss_cold the comparator decides about 1.9 us after its
   threshold, so the slow ramp that finds VH reads it high and the decision
   comes at once from the preset; `vh_carrier_shift` shows it.
 - `cycle` runs the whole circuit at tt from 2 mV below VH at the worst
@@ -130,6 +130,11 @@ Notes on the figures:
   no value. Hand runs show Phase 1 restarting on the low branch of a tank
   whose resonance moves with its swing (GURO design failures, 2.7 and
   2.11).
+- At the outer corners the worst-frequency figures of `phase1` and
+  `phase2` moved with the Y1 drain, which adds nothing at the tank's pins
+  and is idle there: the tank has two states under the carrier, and which
+  one a run from the operating point reaches turns on small details
+  (GURO design failures, 2.11).
 - `first_close` and `first_close_slow` count a decision only once VC1 has
   reached 0.3 V, since below that no switch can close; a phase that is
   already high at 0.3 V counts as a close at 0.3 V.
@@ -156,14 +161,13 @@ last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failure stands in `signoff/pending`. The locked limits in
 `signoff/guro.limits.toml` are a copy of the lock and are never edited here.
 
-The longest single run is the `cycle` bench (the whole circuit, 5 us of RF
-at the typical corner, 22 minutes of one core in the CI run of this
-revision). That CI run took 32 minutes on 8 cores, 30 of them in
-`signoff run`, and about 220 minutes of CPU, so it is 2 minutes over the
-30-minute aim. The previous revision's CI run,
-at about 265 minutes of CPU, took 128 minutes pinned to 2 cores, so this one
-is estimated at about 106 minutes there; it has not been run on 2 cores, and
-`signoff/pending` keeps it open.
+The longest single run is the `cycle` bench (the whole circuit, up to 6 us
+of RF at the typical corner, 30 minutes of one core in the CI run of
+618475a). That CI run took 43 minutes on 8 cores, as `cycle` started 11
+minutes in, and about 243 minutes of CPU. `cycle` is now listed first in
+`signoff/guro.toml` so that it starts first. At that CPU time a run on 2
+cores would take about 122 minutes, over the 120-minute bound; it has not
+been measured, and `signoff/pending` keeps it open.
 
 GURO contains no synthesisable logic. The phase decision, the level shifters
 and the trim switches are transistor-level and run below 0.6 V, where the
