@@ -164,8 +164,7 @@ failure stands in `signoff/pending`. The locked limits in
 The longest single run is the `cycle` bench (the whole circuit, up to 6 us
 of RF at the typical corner, 30 minutes of one core in the CI run of
 618475a). That CI run took 43 minutes on 8 cores, as `cycle` started 11
-minutes in, and about 243 minutes of CPU. `cycle` is now listed first in
-`signoff/guro.toml` so that it starts first. At that CPU time a run on 2
+minutes in, and about 243 minutes of CPU. At that CPU time a run on 2
 cores would take about 122 minutes, over the 120-minute bound; it has not
 been measured, and `signoff/pending` keeps it open.
 
