@@ -369,6 +369,9 @@ A row that is still missed keeps its numbered attempts here.
      gives the same VH, VL and hysteresis to 0.1 mV). ``whole`` stops its
      entry run 0.2 us after S1 closes, where the 1.6 us run went on to
      its end. The CI time of this revision is in the README.
+   - The Y1 drain's revision (618475a) lengthened ``cycle`` to 6 us: its CI
+     run took 43 minutes on 8 cores and about 243 CPU-minutes, which at the
+     ratio of attempt 1 is about 117 minutes on 2 cores (not measured).
 
 2.6 Operating point read as singular (``whole`` at ss_cold and ff_hot)
    At ss_cold and ff_hot the no-carrier VH ramp's operating point met a

@@ -93,12 +93,14 @@ x1on   g1    m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.5
 * about 0.25 V, 1.3 us at tt. A pulse while g1 has risen and its slow copy
 * gy has not yet fallen pulls Y1 down to its Phase-1 level before S2
 * closes: 0.25 to 0.29 V within 30 ns (tt).
-* 0.42/8 against 50 fF: gy falls about 18 ns after g1 rises (tt)
+* 0.42/8 against 50 fF: gy falls about 18 ns after g1 rises (tt); the
+* 0.42/1 PMOS brings gy back up once g1 has fallen at the Phase-2 entry
 xydp   gy    g1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
 xydn   gy    g1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
 xcgy   gy    vss   sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-* 2/0.15 in series at VMAX of 1.2 V; standard threshold, since the top
-* one holds VC1 off in Phase 2
+* 2/0.15 in series at VMAX of 1.2 V bring about 2 pF of Y1 down within
+* 10 ns of the pulse's start (tt); standard threshold, since the top one
+* holds VC1 off in Phase 2
 xyd1   y1    g1    yd    vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xyd2   yd    gy    vss   vss   sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 

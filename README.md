@@ -132,9 +132,10 @@ Notes on the figures:
   2.11).
 - At the outer corners the worst-frequency figures of `phase1` and
   `phase2` moved with the Y1 drain, which adds nothing at the tank's pins
-  and is idle there: the tank has two states under the carrier, and which
-  one a run from the operating point reaches turns on small details
-  (GURO design failures, 2.11).
+  and is idle there (schematic, CI runs of 2b3bc86 and 618475a): the tank
+  has two states under the carrier, and which one a run from the
+  operating point reaches turns on small details (GURO design failures,
+  2.11).
 - `first_close` and `first_close_slow` count a decision only once VC1 has
   reached 0.3 V, since below that no switch can close; a phase that is
   already high at 0.3 V counts as a close at 0.3 V.
@@ -164,9 +165,12 @@ failure stands in `signoff/pending`. The locked limits in
 The longest single run is the `cycle` bench (the whole circuit, up to 6 us
 of RF at the typical corner, 30 minutes of one core in the CI run of
 618475a). That CI run took 43 minutes on 8 cores, as `cycle` started 11
-minutes in, and about 243 minutes of CPU. At that CPU time a run on 2
-cores would take about 122 minutes, over the 120-minute bound; it has not
-been measured, and `signoff/pending` keeps it open.
+minutes in, and about 243 minutes of CPU; the CI run of the head, with
+the same netlists and benches, took 41 minutes. An earlier revision's CI
+run of about 265 CPU-minutes took 128 minutes pinned to 2 cores, so this
+one is estimated at about 117 minutes there, 3 minutes within the
+120-minute bound; it has not been measured, and `signoff/pending` keeps it
+open. The 8-core time is 11 minutes over the 30-minute aim.
 
 GURO contains no synthesisable logic. The phase decision, the level shifters
 and the trim switches are transistor-level and run below 0.6 V, where the
