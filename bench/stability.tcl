@@ -152,7 +152,7 @@ proc clamp_run {} {
     lappend deck "ry2    y2     0      1g"
     lappend deck "c2     vrect  0      1n"
     lappend deck "ifeed  0      vrect  pwl(0 10u $clamp_step 10u [expr {$clamp_step + 10e-9}] 12u)"
-    lappend deck "xdut   vc1 vrect y1 y2 0 phase vmax guro_ctrl"
+    lappend deck "xdut   vc1 vrect y1 y2 0 phase vmax g1 bst guro_ctrl"
     lappend deck ".ic v(xdut.q)=0 v(xdut.qb)=1.6 v(vrect)=1.6"
     lappend deck ".save v(vrect)"
     lappend deck ".control"

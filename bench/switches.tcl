@@ -35,7 +35,8 @@ ry2    y2     0      1g
         append text "cy1    y1     0      2p\ncy2    y2     0      2p\n"
     }
     append text "
-xdut   vc1 vrect y1 y2 0 phase vmax guro_ctrl
+xdut   vc1 vrect y1 y2 0 phase vmax g1 bst guro_ctrl
+cbst   bst    0      20f
 .ic v(xdut.q)=0 v(xdut.qb)=1.2
 "
     return $text
@@ -55,9 +56,9 @@ iy2    0      y2     pwl(0 0 0.5u 0 0.6u 1.5u 1.7u 1.5u 1.8u 0 4u 0 4.1u 6u 5.4u
 
 .control
 set num_threads=1
-save v(phase) v(vc1) v(vrect) v(y1) v(y2) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+save v(phase) v(vc1) v(vrect) v(y1) v(y2) v(g1) v(xdut.g2) v(xdut.g3)
 tran 0.2n 9u 0 2n
-wrdata [file join [spice::workdir] $name.txt] v(phase) v(vc1) v(vrect) v(y1) v(y2) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+wrdata [file join [spice::workdir] $name.txt] v(phase) v(vc1) v(vrect) v(y1) v(y2) v(g1) v(xdut.g2) v(xdut.g3)
 .endc
 .end
 "
@@ -150,12 +151,13 @@ cy1    y1     0      2p
 cy2    y2     0      2p
 ry1    y1     0      1g
 ry2    y2     0      1g
-xdut   vc1 vrect y1 y2 0 phase vmax guro_ctrl
+xdut   vc1 vrect y1 y2 0 phase vmax g1 bst guro_ctrl
+cbst   bst    0      20f
 
 .control
 set num_threads=1
 tran 10n 12u 0 50n uic
-let s1 = v(vc1) - v(xdut.g1)
+let s1 = v(vc1) - v(g1)
 let s2 = v(y2) - v(xdut.g2)
 let s3 = v(y2) - v(xdut.g3)
 meas tran s1_end find s1 at=12u

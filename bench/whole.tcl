@@ -38,7 +38,7 @@ if {[catch {
     # the swing many carrier cycles and the replay below room for a shift of
     # several mV; a run without an entry goes on to the end.
     set dir [spice::workdir]
-    set before "stop when v(xdut.xctrl.g1) < 0.12"
+    set before "stop when v(xdut.p1) < 0.12"
     set control [join [list \
         "let tlast = time\[length(time) - 1\]" \
         "if tlast < [expr {0.999 * $tstop}]" \
@@ -49,13 +49,13 @@ if {[catch {
         "end" \
         "let vd = v(rfp) - v(rfn)" \
         "let vdecision = v(xdut.phase) - 0.5 * v(vc1)" \
-        "wrdata [file join $dir whole_s1.txt] v(xdut.xctrl.g1)" \
+        "wrdata [file join $dir whole_s1.txt] v(xdut.p1)" \
         "wrdata [file join $dir whole_swing.txt] vd" \
         "wrdata [file join $dir whole_decision.txt] vdecision" \
         "wrdata [file join $dir whole_vc1.txt] v(vc1)"] \n]
     set deck [rf::top_deck [dict create frf $worst prf_dbm [rf::power] code $code \
                  threshold $threshold vc1_start [expr {$vh - 0.002}] tstop $tstop \
-                 save v(xdut.xctrl.g1) before $before control $control]]
+                 save v(xdut.p1) before $before control $control]]
     spice::run whole_entry $deck
     set closed [rf::crossing [file join $dir whole_s1.txt] 0.12 fall]
     set above [expr {min([rf::crossing [file join $dir whole_swing.txt] 0.3 rise $closed],

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * guro_ctrl.spice   VMAX selector, level shifter, switches S1 to S3, clamp
 *-------------------------------------------------------------------------------
-.subckt guro_ctrl vc1 vrect y1 y2 vss phase vmax
+.subckt guro_ctrl vc1 vrect y1 y2 vss phase vmax g1 bst
 
 *---- VMAX selector ------------------------------------------------------------
 * vc1 side: L of 2 um because it leaks VRECT into C1; 4 um charges the reservoir at power-up
@@ -86,6 +86,31 @@ x1ip   m1    n1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.2
 x1in   m1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42
 x1op   g1    m1    vmax  vmax  sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
 x1on   g1    m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+*---- refresh pulse after each S1 edge -----------------------------------------
+* bst is high for about 30 ns after either edge of g1, the XOR of g1 and a
+* slow copy of it. guro_rect closes the bypass switches of its Y1-referred
+* bias nodes with it. Standard-threshold devices at full VMAX drive keep
+* the leakage from VRECT in Phase 1 low.
+* 0.42/9 down and 0.42/1 up on 4 um of MIM: 26 and 33 ns (tt)
+xbdp   bd1   g1    vmax  vmax  sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbdn   bd1   g1    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=9    ad=0.122  as=0.122  pd=1.42   ps=1.42
+xcbd   bd1   vss   sky130_fd_pr__cap_mim_m3_1  w=4 l=4
+xbep   gdl   bd1   vmax  vmax  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xben   gdl   bd1   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+* AOI22: bstb low where g1 and gdl differ (m1 is g1 inverted, bd1 is gdl inverted)
+xbp1   bx    g1    vmax  vmax  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbp2   bx    bd1   vmax  vmax  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbp3   bstb  m1    bx    vmax  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbp4   bstb  gdl   bx    vmax  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbn1   bstb  g1    bn1   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbn2   bn1   bd1   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbn3   bstb  m1    bn2   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbn4   bn2   gdl   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xbop   bst   bstb  vmax  vmax  sky130_fd_pr__pfet_01v8     w=0.84  l=0.5  ad=0.244  as=0.244  pd=2.26   ps=2.26
+xbon   bst   bstb  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+* wire estimate: bst runs to guro_rect
+cwbst  bst   vss   10f
 
 *---- Y1 drain at the Phase-1 entry --------------------------------------------
 * Phase 2 leaves Y1 at VC1 and S2 then brings Y2 to VC1, so stage 2 sits

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * guro_rect.spice   two-stage cross-coupled rectifier, stage-1 oscillator
 *-------------------------------------------------------------------------------
-.subckt guro_rect rfp rfn y1 y2 vss vmax ib1
+.subckt guro_rect rfp rfn y1 y2 vss vmax vc1 ib1 p1 bst
 
 *---- stage 1, capacitive tap --------------------------------------------------
 * 0.29 pF in series against 0.2 pF of MIM plus the pair's own capacitance
