@@ -92,7 +92,7 @@ x1on   g1    m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.5
 * slow copy of it. guro_rect closes the bypass switches of its Y1-referred
 * bias nodes with it. Standard-threshold devices at full VMAX drive keep
 * the leakage from VRECT in Phase 1 low.
-* 0.42/9 down and 0.42/1 up on 4 um of MIM: 26 and 33 ns (tt)
+* 0.42/9 down and 0.42/1 up on 4 um of MIM: about 36 ns either way (tt)
 xbdp   bd1   g1    vmax  vmax  sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.122  as=0.122  pd=1.42   ps=1.42
 xbdn   bd1   g1    vss   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=9    ad=0.122  as=0.122  pd=1.42   ps=1.42
 xcbd   bd1   vss   sky130_fd_pr__cap_mim_m3_1  w=4 l=4
