@@ -7,7 +7,7 @@ BENCHES  := tuning phase1 phase2 oscillation trim control startup whole cycle \
 SIGNOFF  := signoff
 RUN_TIME := about 25 minutes
 
-.PHONY: check test signoff run tt ss_cold ff_hot
+.PHONY: check test signoff run tt ss_cold ff_hot coldstart
 
 #---- CI -----------------------------------------------------------------------
 check: test signoff
@@ -39,4 +39,16 @@ run:
 tt ss_cold ff_hot:
 	@status=0; for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim signoff/guro.toml $$bench --corner $@ --samples 0 || status=1; \
+	done; exit $$status
+
+#---- outside CI ---------------------------------------------------------------
+# The 3 us cold start of VAUX at every corner, and the charging currents at
+# the corners that CI leaves out. Each figure goes into the design failures
+# with its run.
+coldstart:
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/guro.toml aux_coldstart --corner $$corner --samples 0 || status=1; \
+	done; \
+	for corner in ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/guro.toml aux_charging --corner $$corner --samples 0 || status=1; \
 	done; exit $$status

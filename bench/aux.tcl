@@ -123,12 +123,22 @@ proc clamp {} {
 }
 
 #---- runs ---------------------------------------------------------------------
-# "charging" as the argument runs the charging currents alone, as a bench of
-# their own, so that each part stays within one run's time-out.
-set part [expr {[llength $argv] ? [lindex $argv 0] : "start"}]
-if {$part ni {start charging}} {
-    puts stderr "aux: the part must be start or charging, not $part"
+# The argument picks the part: the clamp alone (CI), the charging currents
+# (CI), or the 3 us cold start, which is left to make coldstart for its
+# run time.
+set part [lindex $argv 0]
+if {$part ni {clamp start charging}} {
+    puts stderr "aux: the part must be clamp, start or charging, not '$part'"
     exit 1
+}
+
+if {$part eq "clamp"} {
+    if {[catch {set clamp_v [clamp]} message]} {
+        puts stderr "aux: $message"
+        exit 1
+    }
+    spice::print vaux_clamp_v_10ua $clamp_v %.4f
+    exit 0
 }
 
 if {$part eq "charging"} {
