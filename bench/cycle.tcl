@@ -6,8 +6,10 @@ source [file join [file dirname [info script]] lib cycle.tcl]
 
 set threshold 4
 # 6 us: the first exit comes near 3 us and C1 then needs about 1.3 us to
-# climb back from VL to VH; the run stops 50 ns after the second entry
+# climb back from VL to VH; the run stops 110 ns after the second entry, so
+# that the bias probes can be read 100 ns after it
 set tstop     6e-6
+set window    20e-9
 
 if {[catch {
     set plan [rf::plan cycle $threshold $band_low $band_high]
@@ -33,7 +35,7 @@ if {[catch {
     lappend next \
         "let tlast = time\[length(time) - 1\]" \
         "if tlast < [expr {0.999 * $tstop}]" \
-        "  let tmore = tlast + 50n" \
+        "  let tmore = tlast + 110n" \
         "  delete all" \
         "  stop when time > \$&tmore" \
         "  resume" \
@@ -42,15 +44,21 @@ if {[catch {
         "let decision = v(xdut.phase) - 0.5 * v(vc1)" \
         "wrdata [file join $dir cycle_decision.txt] decision" \
         "wrdata [file join $dir cycle_vrect.txt] v(vrect)" \
-        "wrdata [file join $dir cycle_vc1.txt] v(vc1)"]] \n]
+        "wrdata [file join $dir cycle_vc1.txt] v(vc1)"] \
+        [cycle::probe_lines $cycle::probes $dir cycle]] \n]
     set deck [rf::top_deck [dict create frf $worst prf_dbm [rf::power] code $code \
                  threshold $threshold vc1_start [expr {$vh - 0.002}] tstop $tstop \
-                 before $before control $control]]
+                 save [cycle::probe_saves $cycle::probes] before $before control $control]]
     spice::run cycle_run $deck
 
     set vrect [spice::table [file join $dir cycle_vrect.txt] 1]
     set vc1   [spice::table [file join $dir cycle_vc1.txt] 1]
     set edges [cycle::edges [spice::table [file join $dir cycle_decision.txt] 1]]
+
+    #---- bias around the phase changes ----------------------------------------
+    # printed first, so that a run without a whole cycle still shows them
+    cycle::print_levels [cycle::levels $cycle::probes $dir cycle [cycle::events $edges] $window]
+
     set result [cycle::gain $edges $vrect]
     dict with result {}
 

@@ -2,9 +2,11 @@
 # whole.tcl   whole circuit, Phase-2 entry from VH less 2 mV
 #-------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib band.tcl]
+source [file join [file dirname [info script]] lib cycle.tcl]
 
 set threshold 4
 set tstop     1.6e-6
+set window    20e-9
 
 # VH without the carrier, with VC1 driven along the entry run's own VC1 up to
 # UNTIL, so that the filter, divider and comparator see the same history and
@@ -52,10 +54,12 @@ if {[catch {
         "wrdata [file join $dir whole_s1.txt] v(xdut.p1)" \
         "wrdata [file join $dir whole_swing.txt] vd" \
         "wrdata [file join $dir whole_decision.txt] vdecision" \
-        "wrdata [file join $dir whole_vc1.txt] v(vc1)"] \n]
+        "wrdata [file join $dir whole_vc1.txt] v(vc1)" \
+        {*}[cycle::probe_lines $cycle::probes $dir whole]] \n]
     set deck [rf::top_deck [dict create frf $worst prf_dbm [rf::power] code $code \
                  threshold $threshold vc1_start [expr {$vh - 0.002}] tstop $tstop \
-                 save v(xdut.p1) before $before control $control]]
+                 save "v(xdut.p1) [cycle::probe_saves $cycle::probes]" \
+                 before $before control $control]]
     spice::run whole_entry $deck
     set closed [rf::crossing [file join $dir whole_s1.txt] 0.12 fall]
     set above [expr {min([rf::crossing [file join $dir whole_swing.txt] 0.3 rise $closed],
@@ -93,6 +97,10 @@ if {[catch {
     }
     spice::print t_s1_closed_us [expr {$closed * 1e6}]
     spice::print t_phase2_us [expr {$above * 1e6}]
+
+    #---- bias after the entry -------------------------------------------------
+    set edges [cycle::edges [spice::table [file join $dir whole_decision.txt] 1]]
+    cycle::print_levels [cycle::levels $cycle::probes $dir whole [cycle::events $edges] $window]
 } message]} {
     puts stderr "whole: $message"
     exit 1
