@@ -1001,3 +1001,11 @@ A row that is still missed keeps its numbered attempts here.
      ss_cold then leaks 0.36 to 19 uA at 1.2 V, or the knee moves to 1.96
      to 2.59 V.
    - Attempt 5: a doubled comparison offset made the knee non-monotonic.
+
+5.8 Phase-1 loss from VRECT of the refresh pulse at ff_hot
+   The refresh pulse (the XOR of S1's gate and a slow copy of it, in the
+   VMAX domain) first used standard-threshold devices at L = 0.15 um. They
+   leak about 5 nA at 70 C, and ``vrect_loss_phase1`` rose from 16.5 to
+   21.4 nA (``switches``, ff_hot). Fix: L = 0.5 um for every device of the
+   XOR and its output inverter; 16.5 nA again. The pulse is 37 ns after
+   S1 closes and 36 ns after it opens (hand run at tt, VC1 0.52 V).
