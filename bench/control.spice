@@ -29,8 +29,8 @@ rth2   a2    th2   1k
 * comparator supply can be split off. guro_rect loads ib1.
 xref   vc1   0 th0 th1 th2 phase vref vsense ibias ib1 ready   guro_ref
 xcomp  vcomp 0 vsense vref ibias ready phase                   guro_comp
-xrect  rfp rfn y1 y2 0 vmax ib1                                guro_rect
-xctrl  vc1 vrect y1 y2 0 phase vmax                            guro_ctrl
+xrect  rfp rfn y1 y2 0 vmax vc1 ib1 p1 bst                    guro_rect
+xctrl  vc1 vrect y1 y2 0 phase vmax p1 bst                    guro_ctrl
 xant   rfp   rfn   0     antenna
 
 *---- core against VC1, then ib1 in Phase 2 ------------------------------------

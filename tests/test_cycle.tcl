@@ -64,6 +64,12 @@ near  cycle_probe_phase1   {dict get $probe_levels bias_phase1_mv} 200.0 1e-6
 near  cycle_probe_entry    {dict get $probe_levels bias_entry1_mv} 500.0 1e-6
 near  cycle_probe_shift    {dict get $probe_levels bias_entry1_shift_mv} 300.0 1e-6
 same  cycle_probe_ends     {dict get $probe_levels bias_exit1_mv} ends
+# An entry 15 ns after the start leaves no Phase-1 window; the entry's own
+# level still stands
+set early_levels [cycle::levels {bias mean x} $probe_dir run {{entry1 15e-9}} 20e-9]
+same  cycle_probe_early    {dict get $early_levels bias_phase1_mv} early
+same  cycle_probe_early_sh {dict get $early_levels bias_entry1_shift_mv} early
+near  cycle_probe_early_lv {dict get $early_levels bias_entry1_mv} 200.0 1e-6
 fails cycle_probe_no_entry {cycle::levels {bias mean x} $probe_dir run {{exit1 3e-6}} 20e-9} "*no first entry*"
 fails cycle_probe_missing  {cycle::levels {other mean x} $probe_dir run {{entry1 1e-6}} 20e-9} "*no table*"
 file delete -force $probe_dir

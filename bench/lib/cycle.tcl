@@ -195,8 +195,16 @@ proc cycle::levels {probes dir name events window} {
     set result {}
     foreach {label how expression} $probes {
         set table [spice::table [file join $dir ${name}_$label.txt] 1]
-        set first [cycle::level $table [expr {$entry - 10e-9 - $window}] [expr {$entry - 10e-9}] $how]
-        lappend result ${label}_phase1_mv [expr {$first * 1e3}]
+        # An entry that comes at once from the preset leaves no Phase-1
+        # window, so the shifts have no reference and are said to have none.
+        set start [expr {$entry - 10e-9 - $window}]
+        if {$start < [lindex $table 0 0]} {
+            set first ""
+            lappend result ${label}_phase1_mv early
+        } else {
+            set first [cycle::level $table $start [expr {$entry - 10e-9}] $how]
+            lappend result ${label}_phase1_mv [expr {$first * 1e3}]
+        }
         foreach event $events {
             lassign $event which time
             set to [expr {$time + 100e-9}]
@@ -206,7 +214,11 @@ proc cycle::levels {probes dir name events window} {
             }
             set level [cycle::level $table [expr {$to - $window}] $to $how]
             lappend result ${label}_${which}_mv [expr {$level * 1e3}]
-            lappend result ${label}_${which}_shift_mv [expr {($level - $first) * 1e3}]
+            if {$first eq ""} {
+                lappend result ${label}_${which}_shift_mv early
+            } else {
+                lappend result ${label}_${which}_shift_mv [expr {($level - $first) * 1e3}]
+            }
         }
     }
     return $result
@@ -216,6 +228,8 @@ proc cycle::print_levels {levels} {
     foreach {name value} $levels {
         if {$value eq "ends"} {
             puts "$name: the run ends before 100 ns after the phase change"
+        } elseif {$value eq "early"} {
+            puts "$name: the first entry leaves no Phase-1 window before it"
         } else {
             spice::print $name $value
         }
