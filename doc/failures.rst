@@ -547,7 +547,7 @@ A row that is still missed keeps its numbered attempts here.
    the carrier, numerical or real, costs both rows.
 
 2.11 Phase 1 restarts on the low branch of a bistable tank (row
-   ``cycle_gain``, open)
+   ``cycle_gain``, met at tt since 63cb673, with code 8)
    Decks from a Phase-2 preset (VC1 0.51 V, Y1 0.51 V, Y2 1.2 V) with the
    circuit of 2.7 attempt 3c, hand runs at tt, 2427.13 MHz: with code 7
    the swing falls from 0.88 to 0.34 V in the 200 ns after S2 closes and
@@ -596,6 +596,20 @@ A row that is still missed keeps its numbered attempts here.
    Open: the tank needs less capacitance that moves with the swing, or a
    plan and a production trim that take the resonance at the swing; which
    parts of the rectifier must change is not yet known.
+
+   The refresh pulse of 5.8 and S1's gate output (df8f071), which add
+   nothing at the tank's pins, moved the tt worst frequency from 2427.13
+   to 2425.75 MHz and its code from 7 to 8. The CI run of 63cb673 at tt
+   then completes a whole cycle: first entry at 0.529 us, exit at 3.151
+   us (VL 0.513 V), second entry at 4.462 us, and VRECT gains 7.58 mV
+   (``cycle``, schematic). The same plan costs Phase 2 at that frequency:
+   with code 8 the tank holds 0.896 V, stage 2 passes 4.58 uA, the output
+   is 3.70 uA and the pair takes 1.16 uA, so ``phase2_output`` and
+   ``pair_share`` miss at tt, where code 7 at 2427.13 MHz met them. This
+   is the two-state tank of this note seen from the other side: the code
+   that lets Phase 1 restart on the high branch is one step above the
+   code that Phase 2 wants. The fix is the plan's (design review F30 and
+   F41), not a choice of code.
 
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------
