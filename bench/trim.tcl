@@ -36,14 +36,15 @@ xinvn  pout phase 0   0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as
 #---- control ------------------------------------------------------------------
 # Every code at 27 C on a 2 mV/us ramp, then the chosen one at the corner
 # temperature; all in one run, so that the mismatch sample is the same
-# throughout. Steps of 200 ns (0.4 mV) move the search's thresholds by
-# under 0.1 mV against 50 ns, far inside the 30 mV between codes.
+# throughout. Steps of 400 ns (0.8 mV) chose the same code and gave the
+# same VH, VL and hysteresis as 200 ns in six tt samples, and 200 ns moved
+# the search's thresholds by under 0.1 mV against 50 ns.
 set control ".control\nset num_threads=1\nset temp=27\n"
 for {set code 0} {$code < 8} {incr code} {
     append control "alterparam tb0=[expr {$code & 1}]\n"
     append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
     append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-    append control "reset\ntran 200n 245u uic\n"
+    append control "reset\ntran 400n 245u uic\n"
     append control "wrdata $dir/trim_code$code.txt v(vc1) v(phase)\n"
 }
 append control ".endc\n.end\n"
@@ -87,12 +88,13 @@ set columns [spice::table $dir/trim_final.txt 2]
 set vh [trim::crossing $columns rise]
 set vl [trim::crossing $columns fall]
 
+# Steps of 40 ns read the lag within 12 ns of 10 ns steps (six tt samples)
 set lagDeck [string map [list "pwl(0 0 20u 0.45 245u 0.90)" $lagRamp] $circuit]
 set control ".control\nset num_threads=1\nset temp=$temperature\n"
 append control "alterparam tb0=[expr {$code & 1}]\n"
 append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
 append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-append control "reset\ntran 10n 90u uic\n"
+append control "reset\ntran 40n 90u uic\n"
 append control "wrdata $dir/trim_lag.txt v(vc1) v(vsense)\n"
 append control ".endc\n.end\n"
 spice::run trim_lag "trim lag\n[spice::preamble]\n$lagDeck\n$control"
