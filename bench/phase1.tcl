@@ -2,31 +2,44 @@
 # phase1.tcl   Phase-1 net charging of C1 at 0.60 V
 #-------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib band.tcl]
-
-# 0.6 us settles the tank and Y1, and 150 whole cycles are averaged after it
-set tstop     0.6e-6
-set cycles    150
+source [file join [file dirname [info script]] lib plan.tcl]
 
 if {[catch {
     set resonances [tank::warp [tank::resonances [tank::phase1] phase1_codes] $rf::step]
     set worst [tank::worst_frequency $resonances $band_low $band_high]
 
-    #---- charging at each frequency -------------------------------------------
+    #---- charging at the band edges ------------------------------------------
+    # A carrier other than -15 dBm (the stretch row) runs the worst
+    # frequency alone, to keep the bench within its CPU budget.
     set currents {}
-    foreach {label freq} [list 2400 $band_low 2480 $band_high worst $worst] {
+    set edges [list 2400 $band_low 2480 $band_high]
+    if {[rf::power] != -15} {
+        set edges {}
+    }
+    foreach {label freq} $edges {
         set code [tank::best_code $freq $resonances]
-        lassign [rf::window $freq $tstop $cycles] from to
-        set control [join [list \
-            "meas tran icharge avg i(vc1) from=$from to=$to" \
-            "echo \"icharge = \$&icharge\""] \n]
-        set deck [rf::deck [dict create frf $freq prf_dbm [rf::power] code $code \
-                     vc1 0.60 vrect 1.2 phase 0 tstop $tstop control $control]]
-        set figures [spice::figures [spice::run phase1_$label $deck icharge]]
-        set current [expr {[spice::figure $figures icharge] * 1e6}]
+        set current [plan::charge phase1_$label $freq $code]
         spice::print ic1_net_${label}_ua $current
         spice::print code_$label $code %d
         lappend currents $current
     }
+
+    #---- code chosen at the worst frequency -----------------------------------
+    # Both candidates run, as the production trim does, and the code with
+    # the larger charging is kept.
+    set choice [plan::choose phase1_worst $worst $resonances]
+    set code [dict get $choice code]
+    set rank 1
+    dict for {candidate current} [dict get $choice charges] {
+        spice::print code_candidate$rank $candidate %d
+        spice::print ic1_net_candidate${rank}_ua $current
+        incr rank
+    }
+    spice::print code_ac_worst [tank::best_code $worst $resonances] %d
+    spice::print code_worst $code %d
+    set current [dict get $choice charges $code]
+    spice::print ic1_net_worst_ua $current
+    lappend currents $current
     spice::print worst_mhz [expr {$worst / 1e6}] %.2f
     spice::print ic1_net_ua [rf::worst $currents min]
 } message]} {

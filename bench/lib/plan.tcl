@@ -1,0 +1,80 @@
+#-------------------------------------------------------------------------------
+# plan.tcl   tuning code chosen by Phase-1 charging
+#-------------------------------------------------------------------------------
+source [file join [file dirname [info script]] spice.tcl]
+
+namespace eval plan {
+    # Every bench runs the candidates with exactly these settings, so that
+    # each one reaches the same choice from the same decks without sharing
+    # results. 0.6 us settles the tank and Y1, and 150 cycles are averaged.
+    variable tstop  0.6e-6
+    variable cycles 150
+}
+
+#---- candidates ---------------------------------------------------------------
+# The two codes whose resonances lie nearest FREQ, nearest first. The
+# resonance at the operating swing differs from the AC one by up to a code,
+# so the production trim's choice is one of these two.
+proc plan::candidates {freq resonances} {
+    if {![spice::number $freq]} {
+        error "plan: frequency '$freq' is not a number"
+    }
+    if {[llength $resonances] < 2} {
+        error "plan: [llength $resonances] resonances, needs at least 2"
+    }
+    set ranked {}
+    set code 0
+    foreach resonance $resonances {
+        if {![spice::number $resonance]} {
+            error "plan: resonance of code $code is '$resonance'"
+        }
+        lappend ranked [list [expr {abs($freq - $resonance)}] $code]
+        incr code
+    }
+    set ranked [lsort -real -index 0 [lsort -integer -index 1 $ranked]]
+    return [lmap entry [lrange $ranked 0 1] {lindex $entry 1}]
+}
+
+#---- choice -------------------------------------------------------------------
+# Code of the larger Phase-1 charging in a dict from code to current. A tie
+# goes to the lower code.
+proc plan::pick {charges} {
+    if {[dict size $charges] == 0} {
+        error "plan: no charging figures to choose from"
+    }
+    set best {}
+    foreach code [lsort -integer [dict keys $charges]] {
+        set current [dict get $charges $code]
+        if {![spice::number $current]} {
+            error "plan: charging of code $code is '$current'"
+        }
+        if {$best eq {} || $current > [dict get $charges $best]} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# Phase-1 net charging of C1 at 0.60 V, in uA, for CODE at FREQ
+proc plan::charge {name freq code} {
+    variable tstop
+    variable cycles
+    lassign [rf::window $freq $tstop $cycles] from to
+    set control [join [list \
+        "meas tran icharge avg i(vc1) from=$from to=$to" \
+        "echo \"icharge = \$&icharge\""] \n]
+    set deck [rf::deck [dict create frf $freq prf_dbm [rf::power] code $code \
+                 vc1 0.60 vrect 1.2 phase 0 tstop $tstop control $control]]
+    set figures [spice::figures [spice::run $name $deck icharge]]
+    return [expr {[spice::figure $figures icharge] * 1e6}]
+}
+
+# Runs Phase 1 at FREQ with both candidate codes and returns a dict: charges
+# (code to uA, in the order run) and code (the one chosen).
+proc plan::choose {name freq resonances} {
+    set charges [dict create]
+    foreach code [plan::candidates $freq $resonances] {
+        dict set charges $code [plan::charge ${name}_code$code $freq $code]
+    }
+    return [dict create charges $charges code [plan::pick $charges]]
+}
