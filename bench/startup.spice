@@ -59,9 +59,17 @@ end
 * thermal voltages of VSS, every node is a ratio of leakages and no switch
 * can close; a phase already above half of VC1 at 0.3 V counts as a close
 * at 0.3 V.
+* At ff_hot the whole circuit holds VC1 below 0.3 V on 1 uA, so t_arm may
+* find nothing.
 tran 100n 200u uic
 let half = v(xguro.phase) - 0.5 * v(vc1)
+let t_arm = -1
+let half_arm = 0
+let vc1_first_close_v = -1
 meas tran t_arm when v(vc1)=0.3 rise=1
+if t_arm < 0
+  echo "VC1 never reaches 0.3 V on 1 uA"
+else
 meas tran half_arm find half at=t_arm
 if half_arm > 0
   let vc1_first_close_v = 0.3
@@ -70,6 +78,7 @@ else
   meas tran t_close when half=0 rise=1 td=$&t_arm
   meas tran vc1_close find v(vc1) at=t_close
   let vc1_first_close_v = vc1_close
+end
 end
 if vc1_first_close_v > 0
   echo "vc1_first_close_v = $&vc1_first_close_v"
