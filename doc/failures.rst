@@ -790,7 +790,7 @@ A row that is still missed keeps its numbered attempts here.
    run), and six mismatch samples of ``trim`` at ff_hot gave 51.2 to
    62.4 mV of hysteresis, close to the 50 mV floor.
 
-3.15 Reference start-up (row ``reference_startup``, still missed)
+3.15 Reference start-up (row ``reference_startup``, met since 3.19)
    The core needs about 0.47 V at tt and 0.52 V at ss_cold before it runs
    (3.7), and after the kick it takes about 15 us to settle, so on a
    5 mV/us ramp its current is within 5% of its final value only from
@@ -805,7 +805,7 @@ A row that is still missed keeps its numbered attempts here.
      but its spread is 16% at tt and 7% between 0.52 and 0.60 V, which
      misses the same row by line drift (hand runs).
 
-3.16 First close on 0.1 uA (row ``first_close_slow``, still missed)
+3.16 First close on 0.1 uA (row ``first_close_slow``, still missed; see 3.19)
    At 0.5 mV/us the decision first followed half of VC1 at 0.12 V, where the
    output inverter has no gain. Fix: a native pull-down on the output, and
    ``startup`` counts a decision from VC1 of 0.3 V on, since below that no
@@ -836,6 +836,57 @@ A row that is still missed keeps its numbered attempts here.
    vsense less vref by -0.78 mV, which would raise VH by up to 3.6 mV if
    it holds. The window is shorter than the settling of the core and the
    first stage, so the upward shift is not shown below 1 mV.
+
+3.19 Core loop through a gain node (design review F33; rows
+   ``reference_startup`` and ``core_spread``, met)
+   The core's PMOS mirror gates are now driven by four NMOS from a gain
+   node, the drain of the one-unit side of the PTAT pair, with a 12 um MIM
+   there as the dominant pole. No PMOS diode lies in the loop, and the
+   native self-cascode still sets the current. ``signoff sim`` of the
+   block benches (schematic) gives ``reference_startup`` 0.425, 0.468 and
+   0.287 V at tt, ss_cold and ff_hot, ``core_spread`` 3.82, 2.07 and
+   1.86%, a core step of 0.5 nA into the gain node settling in 8.5, 6.8
+   and 5.8 us with 25.1, 15.9 and 22.1% overshoot (a run of the
+   ``stability`` core section alone), and 177.4 nA of control current at
+   tt with ib1 on in both phases (28.2 nA at tt, 23.3 at ss_cold, 34.4 at
+   ff_hot). Failures on the way, each from hand ramps of the block:
+
+   - The kick on the mirror gates set the branch current itself with the
+     gain node at VSS; at release the core fell to a few pA. The kick now
+     lifts the gain node, so the loop stays closed through the start.
+   - The comparator's twelve tail gates on the pair's diode node lagged the
+     core; the gain node wound up, the core burst to 52 nA and collapsed.
+     The comparator bias now has its own branch.
+   - A kick PMOS from VC1 leaked about 12 nA into the gain node at ff_hot
+     after release (core at 29 to 37 nA). It is now sourced from the kick
+     node, at VSS after release.
+   - Through a 0.42/1 inverter PMOS the kick started the core only at
+     0.60 V at ss_cold; at 2/0.5 it starts near 0.45 V.
+   - On the 20 us ramp of ``control`` at ss_cold the latch was released
+     during the kick's burst and the core stayed near 5 pA up to 0.80 V.
+     The run MIM grew from 8 to 16 um.
+   - Nine ib1 units (66 nA) brought the control current to 200 nA at tt;
+     four units are kept. A self-cascode 1.5 times longer gave 4.9 nA but
+     moved the ss_cold start to about 0.55 V. Natives of 28 um length have
+     no model bin.
+   - vref moved with its diode (0.155 V at tt on 2/5, VH near 0.70 V on the
+     1 uA ramp); a 5.6/5 diode gives 0.130 V and ``first_close`` 0.602 V.
+   - With VC1 stepped at t = 0 and ``uic``, the kick MIM never charged and
+     the core took 240 us to start; the core step ramps VC1 over 20 us.
+   - ``startup`` at ff_hot stopped on ngspice errors when VC1 never reached
+     0.3 V on 1 uA; it now says so and the other figures stand.
+
+   Open: ``first_close_slow`` at ss_cold closes at 0.340 V, where the old
+   core gave 0.589 V. The new core runs from about 0.33 V on the slow ramp
+   and releases ``ready``, and the comparator output then follows VC1,
+   which stalls near 0.40 V where the circuit's draw matches the 0.1 uA
+   feed. A PMOS qualifier in series with the ``late`` charge (0.395 V),
+   three 0.42/20 in series there (0.402 V, with ``first_close`` at ss_cold
+   moved to 0.70 to 0.77 V) and a native leak on ``late`` (0.402 V) were
+   not kept. The likely fix holds the comparator output at Phase 1 below a
+   real VC1 level detector. ib1 is below the 40 to 50 nA first aimed at;
+   six units would add about 14 nA at tt and leave the control current
+   near 191 nA.
 
 4. Tuning bank and auxiliary rectifier, guro_tune and guro_aux
 ---------------------------------------------------------------
