@@ -302,6 +302,80 @@ A row that is still missed keeps its numbered attempts here.
    larger stage 2 load the tank more, which leaves the pair less margin for
    its mismatch. Not fixed.
 
+1.13 Stage 1 without a tail (design review F29, F31, F38, F40; rows
+   ``oscillation``, ``oscillation_mismatch``, ``pair_share``; not landed)
+   A stage 1 whose idle current is N times ib1 was built on a branch and
+   run through ``signoff sim`` (schematic). It did not land, because under
+   the carrier it draws far more than the landed one.
+
+   - Circuit: NMOS pair of 2 x 10/0.5 a side with its sources on VSS and
+     its gates on vgn through 1 MOhm; vgn from a replica of one side (24 x
+     1/0.5 in series) fed with 0.8 ib1 from VMAX in Phase 2 and forced to
+     VSS by p1 in Phase 1; PMOS pair of 6 x 10/0.35 a side whose n-well is
+     driven by a servo (an NMOS pair against the ib1 input, about ib1/2)
+     from the drains' common mode, sensed through 2 x 6 MOhm; PMOS gate
+     bias from eight 0.42/0.35 diodes below Y1, bootstrapped to Y1 by
+     0.55 pF and refreshed through the 1 MOhm gate resistors' bypass while
+     ``bst`` is high; amplitude loop of two 2/0.5 detectors on 6 um MIM
+     against a replica detector twenty times wider, sharing a 1.6 ib1 tail,
+     its output bounded at plus or minus 0.8 ib1; stage-1 tap ratio about
+     1.6 (2.3 before).
+   - Met with the landed reference's ib1 (46 nA at tt): ``oscillation``
+     0.680, 0.322 and 0.730 V at tt, ss_cold and ff_hot; all five mismatch
+     samples at tt (least 0.552 V); idle ratio to N ib1 (N = 1040, set
+     from the tt and ss_cold runs; the device ratio is 768, and at 0.2 to
+     0.3 V of drain the pair runs about 1.35 times denser than its replica)
+     0.984, 1.03 and 0.872, and 0.873 to 1.042 over mismatch; least stack
+     drain-source voltage 7.55, 5.96 and 8.36 UT. ``stability`` at tt:
+     amplitude loop without carrier settled with 2.1% overshoot, servo
+     settled in 7.3 us. About 65 to 70 s of CPU a 200 ns run at tt.
+   - Missed: ``phase2`` at tt, where the pair draws 74.8 uA under the
+     carrier (draw 72.6 uA, output -3.5 uA, swing 0.80 V). The loop's net
+     0.8 ib1 moves vgn and its 1 pF of gates behind 1 MOhm at about 34
+     mV/us, so the pair needs some 16 us to be cut, far longer than the
+     settling the plan asks. Also missed: ``oscillation_ib1_low`` (0.045
+     V at 18 nA, the pair at 21 uA), the well's forward bias at ss_cold
+     (0.39 V against 0.35), and a settled common mode before the servo's
+     step.
+   - S1 bounds the pair's current at ss_cold: at 30 uA Y1 falls to 0.43 V
+     and the stack collapses to 1.5 UT with the well at its limit, which
+     is why N stays near 1040 and the tap was lowered.
+   - A 5.4 pF bootstrap gave a 5 us recovery after any step of Y1.
+   - Y1 and the stage-1 drains have no DC path in Phase 1; one operating
+     point converged at Y1 = 1.52 V and put every code below the band.
+   - With vgn at VSS in Phase 1, the Phase-1 AC resonance of code 15 rose
+     from 2.303 to 2.404 GHz at tt and from 2.400 to 2.542 GHz at ff_hot
+     (about 55 MHz from vgn, the rest from the smaller pair and tap), so
+     the bank no longer reaches 2.405 GHz at ff_hot.
+
+   Next: vgn starts each Phase 2 at VSS and rises only without the
+   carrier, or the loop's current grows by a decade with the gate
+   capacitance held down; Y1 gets a DC level in Phase 1; the bank is
+   re-centred for the gates at VSS.
+
+1.14 Clamp with its gates coupled from the far pin (design review F32;
+   rows ``phase2_draw`` and ``phase2_output``; not landed)
+   A clamp of NMOS 4 x 4.25/0.15 and PMOS 4 x 10/0.35 a node, gates coupled
+   from the far pin through 7 and 14 um MIM and biased through 1.1 MOhm
+   from nanoamp replicas, the PMOS gates tied to Y1 while ``bst`` is high
+   and their replica bootstrapped to Y1 by a 20 um MIM, on a tap of 14.6
+   um series MIM over a 9.25 um shunt MIM (centring MIM of guro_tune from
+   5.5 to 3.3 um), was run on a branch. Its devices never conduct
+   together, and below its knee it draws 0.51 uA from Y1 at tt and 0.47 uA
+   at ff_hot (the landed clamp draws 7.4 to 8.8 uA at ff_hot), from hand
+   decks of the clamp alone with an ideal drive. Its knee lies near 0.83 V
+   at tt and 0.87 V at ff_hot, below stage 2's 5.2 uA swing of 0.895 V, so
+   the plan's 60 mV margin and 0.1 uA are both missed. In ``phase2`` at
+   tt (worst frequency 2422.80 MHz) it met the draw (4.22 uA) but the
+   tank fell to 0.664 V with code 7 (output -2.70 uA); code 8 held 0.910
+   V with an output of 4.95 uA (hand rerun). A larger shunt MIM or a
+   smaller NMOS coupler moved the knee to 0.90 to 0.92 V, but then the
+   return no longer kept up with stage 2's rise of about 80 uA/V. It did
+   not land, since ``phase2_output`` at tt is missed with the code that
+   Phase 1 chooses. A clamp that turns on hard just above its knee also
+   conducts just below it, so the gate drive must reach threshold only
+   near the knee.
+
 2. Whole circuit
 ----------------
 
