@@ -317,3 +317,136 @@ F27. The findings and their disposition are listed in the following table.
        swing lies below the 0.95 V of the budget, and the rows are missed
        at ss_cold and ff_hot.
      - ``phase2`` (tank peak swing, stage-1 node peaks against Y1)
+
+4. Review of the repaired circuit at the corners
+-------------------------------------------------
+
+The repaired circuit's corner runs, and a rerun of the ``cycle`` deck with
+its bias nodes saved, traced the outer-corner misses and the stalled cycle
+to the topology (F29 to F35). A review of the revised plan added F36 to
+F40, and runs of its main idea added F41 and F42. Most of the fixes are
+built on branches and recorded in GURO design failures but have not
+landed, as the table says. The findings and their disposition are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F29
+     - The stage-1 tail has about 25 mV across it, so thresholds set the
+       pair's current: 20 uA at ss_cold, 34 to 88 uA over mismatch at tt.
+     - blocking
+     - Open. A stage 1 without a tail, its idle current N times ib1 from a
+       replica and a common-mode servo on the PMOS n-well, met
+       ``oscillation`` at every corner and all five mismatch samples, but
+       drew 75 uA under the carrier and did not land (GURO design
+       failures, 1.13).
+     - ``oscillation`` (pair idle current); ``oscillation_mismatch``;
+       pending
+   * - F30
+     - The tank's resonance moves with its swing and its bias state by
+       more than its bandwidth, so it has two states and the phases want
+       different codes.
+     - blocking
+     - Open. The whole cycle at tt completes with code 8 at 2425.75 MHz,
+       where Phase 2 misses its output row; code 7 there meets Phase 2
+       and stalled the cycle before (GURO design failures, 2.11).
+     - ``cycle`` (second entry); ``phase2`` at the worst frequency
+   * - F31
+     - The bias network and the amplitude loop are far slower than a
+       phase; ib1 was off in Phase 1 and took about 43 us to restart.
+     - blocking
+     - Partly fixed: ib1 now flows in both phases (guro_ref). The designed
+       amplitude loop of 1.13 is slew-limited at nanoamp currents and did
+       not land.
+     - ``whole`` and ``cycle`` print ib1, the gate bias, the drain level
+       and the clamp node 100 ns after each phase change; ``stability``
+   * - F32
+     - Below its knee the cross-coupled clamp conducts from rail to rail,
+       and its knee lies about 30 mV above stage 2's need.
+     - blocking
+     - Open. A clamp with its gates coupled from the far pin never
+       conducts from rail to rail (0.5 uA from Y1 below its knee at ff_hot
+       against 7.4 to 8.8), but its knee lies below stage 2's swing and it
+       did not land (GURO design failures, 1.14).
+     - ``phase2`` (clamp share); pending
+   * - F33
+     - The reference core with a PMOS diode in its loop does not run by
+       0.50 V at ss_cold.
+     - blocking
+     - The core's loop closes through an NMOS gain node with no PMOS diode
+       in it; its start-up is latched off once it runs (GURO design
+       failures, 3.19).
+     - ``startup`` (``reference_startup``); ``control``
+       (``core_spread``); ``stability`` core step (project rows
+       ``core_loop_settles``, ``core_loop_overshoot``)
+   * - F34
+     - CI used about 219 CPU minutes before the layout and the model.
+     - risk
+     - The 3 us cold starts of ``aux`` left CI for ``make coldstart``;
+       ``trim`` steps its search at 400 ns; every command bench records its
+       CPU time (GURO design failures, 2.5). Open: the sum is still above
+       150 CPU minutes (README).
+     - ``.ci/run`` prints each bench's CPU minutes, their sum and the
+       wall time
+   * - F35
+     - After the first Phase 2 the stage-1 and clamp bias nodes sit 0.13
+       to 0.35 V from their Phase-1 levels, and ib1 never flows in Phase 2.
+     - blocking
+     - ib1 now flows in both phases; the other nodes wait for F30 and F31.
+     - ``cycle`` and ``whole`` print the swing, ib1, the gate bias, the
+       drain level, the clamp node and Y1 against the first Phase 1
+   * - F36
+     - A start-up bias keyed to the swing alone holds Phase 1 in a low
+       state, since the biased NMOS detunes and loads the tank.
+     - blocking
+     - Open. In 1.13 the bias is forced to VSS throughout Phase 1; not
+       landed.
+     - ``phase1`` (pending: swing presets)
+   * - F37
+     - The Phase-2 swing cannot reach the clamp's knee at ff_hot, 2.40 GHz,
+       code 15, and fast bias resistors make it worse.
+     - risk
+     - Open. Bias resistors behind couplers in 1.13 and 1.14 are 1 MOhm or
+       more; neither landed.
+     - ``tuning`` (pending: conductance by block)
+   * - F38
+     - Without a drain-referred bias the stage-1 drain level is set only by
+       mismatch.
+     - blocking
+     - Open. The servo of 1.13 senses the drains through 2 x 6 MOhm and
+       held at least 7 UT over five mismatch samples; not landed.
+     - ``oscillation`` (stack headroom; pending)
+   * - F39
+     - CI cannot hold the benches that the plan lists.
+     - blocking
+     - Partly fixed with F34; the swing presets and mismatch extras are
+       not built yet.
+     - ``.ci/run`` CPU table
+   * - F40
+     - Y1 steps 0.3 to 0.45 V at every phase change, so a Y1-referred bias
+       cannot stay put.
+     - risk
+     - guro_ctrl gives a refresh pulse of about 36 ns after each S1 edge
+       (``bst``) to guro_rect. The bootstrapped biases that use it are in
+       1.13 and 1.14, not landed.
+     - ``switches`` (``vrect_loss_phase1_na`` with the pulse's leakage)
+   * - F41
+     - With the stage-1 gates at VSS both phases work at tt once the code
+       is chosen at the operating swing, but the phases want codes one step
+       apart.
+     - blocking
+     - CHOICE
+     - ``phase1`` prints both candidates' charging and the chosen code
+   * - F42
+     - The clamp's return is what keeps the draw within 6 uA, and at
+       ff_hot the tank's own loss holds the swing below stage 2's need.
+     - blocking
+     - Open, with F32 and F37.
+     - ``phase2`` at ff_hot (pending)
