@@ -362,9 +362,9 @@ in the following table.
      - The bias network and the amplitude loop are far slower than a
        phase; ib1 was off in Phase 1 and took about 43 us to restart.
      - blocking
-     - Partly fixed: ib1 now flows in both phases (guro_ref). The designed
-       amplitude loop of 1.13 is slew-limited at nanoamp currents and did
-       not land.
+     - Open. The reference of 3.19 keeps ib1 on in both phases, and the
+       designed amplitude loop of 1.13 is slew-limited at nanoamp
+       currents; neither landed.
      - ``whole`` and ``cycle`` print ib1, the gate bias, the drain level
        and the clamp node 100 ns after each phase change; ``stability``
    * - F32
@@ -380,12 +380,12 @@ in the following table.
      - The reference core with a PMOS diode in its loop does not run by
        0.50 V at ss_cold.
      - blocking
-     - The core's loop closes through an NMOS gain node with no PMOS diode
-       in it; its start-up is latched off once it runs (GURO design
-       failures, 3.19).
+     - Open. A core whose loop closes through an NMOS gain node met
+       ``reference_startup`` and ``core_spread`` at every corner, but its
+       start-up did not release in 3 of 20 mismatch samples at ss_cold,
+       and it did not land (GURO design failures, 3.19).
      - ``startup`` (``reference_startup``); ``control``
-       (``core_spread``); ``stability`` core step (project rows
-       ``core_loop_settles``, ``core_loop_overshoot``)
+       (``core_spread``); pending
    * - F34
      - CI used about 219 CPU minutes before the layout and the model.
      - risk
@@ -399,7 +399,7 @@ in the following table.
      - After the first Phase 2 the stage-1 and clamp bias nodes sit 0.13
        to 0.35 V from their Phase-1 levels, and ib1 never flows in Phase 2.
      - blocking
-     - ib1 now flows in both phases; the other nodes wait for F30 and F31.
+     - Open, with F30 and F31.
      - ``cycle`` and ``whole`` print the swing, ib1, the gate bias, the
        drain level, the clamp node and Y1 against the first Phase 1
    * - F36

@@ -864,7 +864,7 @@ A row that is still missed keeps its numbered attempts here.
    run), and six mismatch samples of ``trim`` at ff_hot gave 51.2 to
    62.4 mV of hysteresis, close to the 50 mV floor.
 
-3.15 Reference start-up (row ``reference_startup``, met since 3.19)
+3.15 Reference start-up (row ``reference_startup``, still missed; see 3.19)
    The core needs about 0.47 V at tt and 0.52 V at ss_cold before it runs
    (3.7), and after the kick it takes about 15 us to settle, so on a
    5 mV/us ramp its current is within 5% of its final value only from
@@ -912,8 +912,9 @@ A row that is still missed keeps its numbered attempts here.
    first stage, so the upward shift is not shown below 1 mV.
 
 3.19 Core loop through a gain node (design review F33; rows
-   ``reference_startup`` and ``core_spread``, met)
-   The core's PMOS mirror gates are now driven by four NMOS from a gain
+   ``reference_startup`` and ``core_spread``; not landed)
+   A core built on a branch, which did not land because its start-up fails
+   in some mismatch samples at ss_cold (below). The core's PMOS mirror gates are now driven by four NMOS from a gain
    node, the drain of the one-unit side of the PTAT pair, with a 12 um MIM
    there as the dominant pole. No PMOS diode lies in the loop, and the
    native self-cascode still sets the current. ``signoff sim`` of the
@@ -949,6 +950,20 @@ A row that is still missed keeps its numbered attempts here.
      the core took 240 us to start; the core step ramps VC1 over 20 us.
    - ``startup`` at ff_hot stopped on ngspice errors when VC1 never reached
      0.3 V on 1 uA; it now says so and the other figures stand.
+
+   Why it did not land: ``trim`` at ss_cold with 20 mismatch samples gave
+   no decision in 3 samples (1, 7 and 9 of that run), so ``vh_trimmed``
+   and ``hysteresis`` would be lost there. The decks of sample 1 rerun
+   with the bias nodes saved show the start-up never releasing: ``run``
+   stays at 0.13 to 0.29 V against the latch device while the kick keeps
+   lifting the gain node, and the core relaxes with the gain node
+   swinging between 0.04 and 0.39 V, so ``ready`` never rises. Two
+   mirror units on ``run`` left 1 of 20 samples without a decision, and
+   a latch device of four 0.42/20 in series left 2 of 20 (``trim``,
+   ss_cold, 20 samples each). The same deck run by plain ngspice, without
+   signoff's start-up file (``ngbehavior=hsa``), decided in every code,
+   so hand runs must use that file. The start-up must let the loop hold
+   the core before the kick is released, at every mismatch sample.
 
    Open: ``first_close_slow`` at ss_cold closes at 0.340 V, where the old
    core gave 0.589 V. The new core runs from about 0.33 V on the slow ramp
