@@ -952,14 +952,14 @@ A row that is still missed keeps its numbered attempts here.
      0.3 V on 1 uA; it now says so and the other figures stand.
 
    Why it did not land: ``trim`` at ss_cold with 20 mismatch samples gave
-   no decision in 3 samples (1, 7 and 9 of that run), so ``vh_trimmed``
+   no decision in 3 samples (1, 9 and 15), so ``vh_trimmed``
    and ``hysteresis`` would be lost there. The decks of sample 1 rerun
    with the bias nodes saved show the start-up never releasing: ``run``
    stays at 0.13 to 0.29 V against the latch device while the kick keeps
    lifting the gain node, and the core relaxes with the gain node
    swinging between 0.04 and 0.39 V, so ``ready`` never rises. Two
-   mirror units on ``run`` left 1 of 20 samples without a decision, and
-   a latch device of four 0.42/20 in series left 2 of 20 (``trim``,
+   mirror units on ``run`` left 1 of 20 samples (15) without a decision, and
+   a latch device of four 0.42/20 in series left 2 of 20 (9 and 18; ``trim``,
    ss_cold, 20 samples each). The same deck run by plain ngspice, without
    signoff's start-up file (``ngbehavior=hsa``), decided in every code,
    so hand runs must use that file. The start-up must let the loop hold
