@@ -964,6 +964,11 @@ A row that is still missed keeps its numbered attempts here.
    signoff's start-up file (``ngbehavior=hsa``), decided in every code,
    so hand runs must use that file. The start-up must let the loop hold
    the core before the kick is released, at every mismatch sample.
+   The whole circuit with this reference (``cycle`` at tt, ``signoff
+   sim``) gave no Phase-2 entry within the window, where the landed
+   reference completes a cycle; with ib1 on in Phase 1 the landed stage
+   1's tail and gate bias are live there, which moves the tank (1.13 and
+   2.11). Not traced further.
 
    Open: ``first_close_slow`` at ss_cold closes at 0.340 V, where the old
    core gave 0.589 V. The new core runs from about 0.33 V on the slow ramp
