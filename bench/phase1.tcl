@@ -2,6 +2,7 @@
 # phase1.tcl   Phase-1 net charging of C1 at 0.60 V
 #-------------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib band.tcl]
+source [file join [file dirname [info script]] lib plan.tcl]
 
 if {[catch {
     set resonances [tank::warp [tank::resonances [tank::phase1] phase1_codes] $rf::step]

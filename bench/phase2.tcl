@@ -83,12 +83,6 @@ if {[catch {
     set resonances [tank::warp [tank::resonances [tank::phase1] phase2_codes] $rf::step]
     set worst [tank::worst_frequency $resonances $band_low $band_high]
 
-    #---- code at the worst frequency ------------------------------------------
-    # Phase 1's own choice, repeated here from the same decks
-    set choice [plan::choose phase2_choice $worst $resonances]
-    set codes [dict create worst [dict get $choice code]]
-    spice::print code_ac_worst [tank::best_code $worst $resonances] %d
-
     #---- Phase 2 at each frequency ----------------------------------------------
     set measures {ic1 ic2 is2 itl ikl vpos vneg s1ptop s1ntop s1plow s1nlow tailmin}
     set draws {}
@@ -96,9 +90,6 @@ if {[catch {
     set pairs {}
     foreach {label freq} [list 2400 $band_low 2440 2.44e9 2480 $band_high worst $worst] {
         set code [tank::best_code $freq $resonances]
-        if {[dict exists $codes $label]} {
-            set code [dict get $codes $label]
-        }
         lassign [rf::window $freq $tstop $cycles] from to
         set deck [rf::deck [dict create frf $freq prf_dbm [rf::power] code $code \
                      vc1 0.52 vrect 1.2 phase 1 load 1 tstop $tstop \

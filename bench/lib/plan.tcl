@@ -4,9 +4,8 @@
 source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval plan {
-    # Every bench runs the candidates with exactly these settings, so that
-    # each one reaches the same choice from the same decks without sharing
-    # results. 0.6 us settles the tank and Y1, and 150 cycles are averaged.
+    # The settings of phase1's own runs: 0.6 us settles the tank and Y1,
+    # and 150 cycles are averaged.
     variable tstop  0.6e-6
     variable cycles 150
 }

@@ -1,8 +1,6 @@
 #-------------------------------------------------------------------------------
 # rf.tcl   RF averaging windows, envelopes and crossings
 #-------------------------------------------------------------------------------
-source [file join [file dirname [info script]] plan.tcl]
-
 namespace eval rf {
     # time step of the RF transients, 41 points a carrier period
     variable step 10e-12
@@ -292,12 +290,12 @@ proc rf::pwl {points} {
     return "pwl([join $lines "\n+ "])"
 }
 
-# Worst in-band frequency of this corner's tank, the code that Phase 1
-# chooses there by its charging, and the circuit's own VH there, as a dict.
+# Worst in-band frequency of this corner's tank, its best code and the
+# circuit's own VH there, as a dict.
 proc rf::plan {name threshold low high} {
     set resonances [tank::warp [tank::resonances [tank::phase1] ${name}_codes] $rf::step]
     set worst [tank::worst_frequency $resonances $low $high]
-    set code  [dict get [plan::choose ${name}_choice $worst $resonances] code]
+    set code  [tank::best_code $worst $resonances]
     set vh    [rf::threshold ${name}_vh $code $threshold]
     return [dict create worst $worst code $code vh $vh]
 }
