@@ -442,8 +442,14 @@ in the following table.
        is chosen at the operating swing, but the phases want codes one step
        apart.
      - blocking
-     - CHOICE
-     - ``phase1`` prints both candidates' charging and the chosen code
+     - Partly built: ``phase1`` runs the two codes nearest the AC estimate
+       at the worst frequency and keeps the one with the larger charging.
+       At tt it chooses code 7 (13.56 uA against 5.74 uA with code 8, the
+       AC pick); ``phase2``, ``whole`` and ``cycle`` still run the AC
+       code, since the cycle completes with code 8 and stalled with code 7
+       (GURO design failures, 2.12).
+     - ``phase1`` prints both candidates' charging, the AC code and the
+       chosen code
    * - F42
      - The clamp's return is what keeps the draw within 6 uA, and at
        ff_hot the tank's own loss holds the swing below stage 2's need.

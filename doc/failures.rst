@@ -685,6 +685,23 @@ A row that is still missed keeps its numbered attempts here.
    code that Phase 2 wants. The fix is the plan's (design review F30 and
    F41), not a choice of code.
 
+2.12 Phase 1 and Phase 2 want different codes at the worst frequency
+   (design review F41; rows ``phase2_output`` and ``pair_share`` at tt)
+   ``phase1`` now runs the two codes whose warped AC resonances lie nearest
+   the worst frequency and keeps the larger charging, as the production
+   trim does. At tt (2425.75 MHz, ``signoff sim``, schematic) it gives
+   13.56 uA with code 7 and 5.74 uA with code 8, the AC pick, so it
+   chooses code 7. ``phase2`` at the same frequency gives with code 7 an
+   output of 3.81 uA and a pair share of 0.599 uA (0.893 V of swing, stage
+   2 passing 4.68 uA), and with code 8 an output of 3.70 uA and a pair
+   share of 1.16 uA (CI run of 63cb673), so the output row misses with
+   either code. The whole cycle completes with code 8 (2.11). A ``cycle``
+   run with Phase 1's choice, code 7, had passed its exit at about 3.1 us
+   and ran on past 4.5 us without a second entry when this revision was
+   committed; the earlier cycle with code 7 (at 2427.13 MHz) stalled. So
+   ``phase2``, ``whole`` and ``cycle`` keep the AC plan's code, and the
+   rows that follow Phase 1's choice wait for one tank state (F30).
+
 3. Reference and comparator, guro_ref and guro_comp
 ---------------------------------------------------
 
