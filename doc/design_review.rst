@@ -446,7 +446,7 @@ in the following table.
        at the worst frequency and keeps the one with the larger charging.
        At tt it chooses code 7 (13.56 uA against 5.74 uA with code 8, the
        AC pick); ``phase2``, ``whole`` and ``cycle`` still run the AC
-       code, since the cycle completes with code 8 and stalled with code 7
+       code, since the cycle completes with code 8 and stalls with code 7
        (GURO design failures, 2.12).
      - ``phase1`` prints both candidates' charging, the AC code and the
        chosen code

@@ -695,10 +695,10 @@ A row that is still missed keeps its numbered attempts here.
    output of 3.81 uA and a pair share of 0.599 uA (0.893 V of swing, stage
    2 passing 4.68 uA), and with code 8 an output of 3.70 uA and a pair
    share of 1.16 uA (CI run of 63cb673), so the output row misses with
-   either code. The whole cycle completes with code 8 (2.11). A ``cycle``
-   run with Phase 1's choice, code 7, had passed its exit at about 3.1 us
-   and ran on past 4.5 us without a second entry when this revision was
-   committed; the earlier cycle with code 7 (at 2427.13 MHz) stalled. So
+   either code. The whole cycle completes with code 8 (2.11). ``cycle``
+   with Phase 1's choice, code 7 (``signoff sim``, tt, the same circuit),
+   leaves Phase 2 at 3.11 us and gives no second entry before its 6 us
+   window ends, as the earlier cycle with code 7 at 2427.13 MHz did. So
    ``phase2``, ``whole`` and ``cycle`` keep the AC plan's code, and the
    rows that follow Phase 1's choice wait for one tank state (F30).
 
