@@ -14,9 +14,12 @@ This revision is the whole circuit as schematic transistors. The stage-1 pair
 runs from a tail that mirrors the reference's `ib1` under an amplitude
 regulation loop, a separate clamp rectifier on its own tap holds the tank's
 swing in Phase 2 and returns the carrier's surplus into C1, and the
-comparator decides about 1 us after its threshold. There is no layout, no
-Verilog-A model and no datasheet yet, and several rows of the specification
-are still missed (section 3).
+comparator decides about 1 us after its threshold. At tt the whole circuit
+completes a Phase-2 to Phase-2 cycle. There is no layout, no Verilog-A
+model and no datasheet yet, and several rows of the specification are
+still missed (section 3). Redesigns of stage 1, the clamp and the
+reference core after the revised plan were run but have not landed (GURO
+design failures, 1.13, 1.14 and 3.19).
 
 ## 1. Block diagram
 
@@ -123,13 +126,17 @@ Notes on the figures:
   threshold, so the slow ramp that finds VH reads it high and the decision
   comes at once from the preset; `vh_carrier_shift` shows it.
 - `cycle` runs the whole circuit at tt from 2 mV below VH at the worst
-  frequency (2427.13 MHz, code 7) for up to 6 us and stops 50 ns after the
-  second entry. Phase 2 holds from 0.47 to 2.92 us and VRECT rises from
-  1.1994 to 1.2136 V; `guro_ctrl` then drains Y1, but Phase 1 does not
-  recharge C1 (0.5204 V at 6 us), so no second entry comes and the row has
-  no value. Hand runs show Phase 1 restarting on the low branch of a tank
-  whose resonance moves with its swing (GURO design failures, 2.7 and
-  2.11).
+  frequency (2425.75 MHz, code 8 of the AC plan) for up to 6 us and stops
+  after the second entry. Phase 2 holds from 0.53 to 3.15 us, VL reads
+  0.513 V, Phase 1 recharges C1 and the second entry comes at 4.46 us;
+  VRECT gains 7.6 mV over the cycle. With code 7, the code that Phase 1
+  prefers at that frequency, the cycle stalls after its exit (GURO design
+  failures, 2.11 and 2.12).
+- `phase1` chooses the worst frequency's code as the production trim does:
+  it runs the two codes nearest the AC estimate and keeps the larger
+  charging, and prints both. `phase2`, `whole` and `cycle` still take the
+  AC plan's code (`signoff/pending`, `phase2_detuning_margin`). The -20 dBm
+  stretch row runs the worst frequency only, to hold the CPU budget.
 - At the outer corners the worst-frequency figures of `phase1` and
   `phase2` moved with the Y1 drain, which adds nothing at the tank's pins
   and is idle there (schematic, CI runs of 2b3bc86 and 618475a): the tank
