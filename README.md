@@ -55,7 +55,7 @@ The IP's pins are listed in the following table.
 
 Every locked row of the specification is listed below with its limit. All
 figures are from the schematic (no layout is extracted yet) and come from
-`signoff run signoff/guro.toml` in the CI run of this revision (`bash .ci/run`,
+`signoff run signoff/guro.toml` in the CI run of e7b5195 (a fresh clone) (`bash .ci/run`,
 which calls `make check`); the table that signoff writes is
 build/signoff/guro/spec/table.md. A row that is missed stands in
 `signoff/pending` with its reason, and GURO design failures
@@ -63,22 +63,29 @@ build/signoff/guro/spec/table.md. A row that is missed stands in
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `phase1_charge` | at least 1.0 uA | 8.12 | 6.12 | 2.31 |
-| `phase2_draw` | at most 6.0 uA | 4.92 | 11.79 (missed) | 10.9 (missed) |
-| `phase2_output` | at least 4.5 uA | 4.81 | -1.08 (missed) | -5.12 (missed) |
-| `oscillation` | at least 0.3 V | 0.701 | 1.1e-8 (missed) | 1.9e-9 (missed) |
-| `tuning_gap` | at most 12 MHz | 10.34 | 11.97 | 7.69 |
-| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.584 to 0.616 | 0.593 to 0.617 | 0.582 to 0.619 |
+| `phase1_charge` | at least 1.0 uA | 8.12 | 9.18 | 6.46 |
+| `phase2_draw` | at most 6.0 uA | 4.92 | 1.69 | 10.9 (missed) |
+| `phase2_output` | at least 4.5 uA | 3.70 (missed) | -1.08 (missed) | -1.90 (missed) |
+| `oscillation` | at least 0.3 V | 0.701 | 2.5e-8 (missed) | 1.9e-9 (missed) |
+| `tuning_gap` | at most 12 MHz | 10.22 | 11.97 | 7.69 |
+| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.584 to 0.616 | 0.593 to 0.617 | 0.582 to 0.613 |
 | `hysteresis` | 50 to 120 mV, 20 samples | 73.3 to 90.2 | 73.2 to 88.4 | 52.0 to 67.9 |
-| `vh_untrimmed (printed)` | mean and 3 sigma, no limit | 0.514 to 0.709 | 0.501 to 0.696 | 0.496 to 0.717 |
+| `vh_untrimmed (printed)` | range of 20 samples, no limit | 0.547 to 0.686 | 0.534 to 0.673 | 0.525 to 0.691 |
 | `control_current` | at most 200 nA, tt only | 118.0 |  |  |
 | `comparator_current` | at most 100 nA, tt only | 70.7 |  |  |
-| `phase2_entry` | at most 1.5 us | 0.474 | 0.104 (not a real entry, see below) | 0.360 |
-| `cycle_gain` | at least 0 mV, tt only | no value: no second entry within 6 us (missed) |  |  |
-| `reference_startup` | at most 0.50 V | 0.5002 (missed) | core not running (missed) | 0.298 |
+| `phase2_entry` | at most 1.5 us | 0.567 | 0.104 (not a real entry, see below) | 0.407 |
+| `cycle_gain` | at least 0 mV, tt only | 7.58 |  |  |
+| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 6.6e-6 to 0.714 (missed in 4) |  |  |
+| `amplitude_loop_settles` | 1 | 0 (missed) | 0 (missed) | no value (missed) |
+| `amplitude_loop_overshoot` | at most 30 % | not settled (missed) | not settled (missed) | not settled (missed) |
+| `amplitude_loop_carrier_settles` | 1 | 1 | 1 | 1 |
+| `amplitude_loop_carrier_overshoot` | at most 30 % | not settled before the step (missed) | not settled before the step (missed) | 38.4 (missed) |
+| `vrect_clamp_settles` | 1 | 1 | 0 (missed) | 1 |
+| `vrect_clamp_overshoot` | at most 30 % | not settled before the step (missed) | not settled (missed) | 4.2 |
+| `reference_startup` | at most 0.50 V | 0.49995 | core not running (missed) | 0.298 |
 | `model_holds` | at least 1.2 V | no model yet | no model yet | no model yet |
 | `model_agreement` | at most 15 % | no model yet | no model yet | no model yet |
-| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA | -0.165 (missed) | -0.091 (missed) | -0.670 (missed) |
+| `phase1_charge_m20dbm (stretch)` | at least 0.2 uA, worst frequency only | 1.16 | 1.35 | 0.87 |
 | `cold_start (stretch)` | at most 2 ms, model | no model yet |  |  |
 
 The project adds rows of its own for the whole circuit, the switch block,
@@ -87,30 +94,23 @@ in the following table from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `vh_carrier_shift` | -1 to 1 mV | -0.002 | -2.03 (missed) | -0.003 |
-| `switches_bbm_s2_s1` | at least 0 ns | 7.70 | 9.72 | 6.51 |
+| `vh_carrier_shift` | -1 to 1 mV | -0.001 | -2.03 (missed) | -0.004 |
+| `switches_bbm_s2_s1` | at least 0 ns | 7.76 | 9.88 | 6.66 |
 | `switches_bbm_s2_s3` | at least 0 ns | 5.99 | 7.28 | 5.12 |
-| `switches_bbm_s3_s2` | at least 0 ns | 12.6 | 17.2 | 9.17 |
+| `switches_bbm_s3_s2` | at least 0 ns | 13.2 | 17.3 | 9.08 |
 | `vrect_clamp` | at most 1.95 V | 1.568 | 1.575 | 1.691 |
 | `vrect_clamp_leakage` | at most 20 nA | 0.41 | 0.04 | 5.74 |
-| `vrect_loss_phase1` | at most 20 nA | 0.56 | 0.08 | 16.5 |
+| `vrect_loss_phase1` | at most 20 nA | 0.57 | 0.09 | 16.5 |
 | `switches_powerup` | 1 | 1 | 1 | 1 |
 | `core_spread` | at most 20 % | 8.9 | 45.9 (missed) | 4.8 |
-| `first_close` | at least 0.56 V | 0.601 | 0.606 | no close (missed) |
+| `first_close` | at least 0.56 V | 0.602 | 0.606 | VC1 below 0.3 V on 1 uA (missed) |
 | `first_close_slow` | at least 0.56 V | no close (missed) | 0.589 | VC1 below 0.3 V (missed) |
-| `vaux_strapped` | at least 1.2 V | 0.0124 (missed) | 0.0008 (missed) | 0.0396 (missed) |
+| `vaux_strapped` | at least 1.2 V, model | no model yet | no model yet | no model yet |
 | `vaux_clamp` | at most 1.95 V | 1.772 | 1.928 | 1.548 |
-| `aux_charge_least (stretch)` | at least 0 nA | 0.002 | 0.045 | -0.511 (missed) |
-| `pair_share` | at most 0.8 uA | 0.60 | 12.38 (missed) | 0.65 |
+| `aux_charge_least (stretch)` | at least 0 nA, tt only | 0.002 |  |  |
+| `pair_share` | at most 0.8 uA | 1.16 (missed) | 0.82 (missed) | 0.66 |
 | `oscillation_ib1_low` | at least 0.3 V, ss_cold | | 3.7e-9 (missed) | |
-| `oscillation_mismatch` | at least 0.3 V, 5 samples, tt | 4.4e-5 to 0.753 (missed in 4) |  |  |
 | `oscillation_typical` | at least 0.3 V, tt | 0.701 |  |  |
-| `amplitude_loop_settles` | 1 | 0 (missed) | 0 (missed) | no value (missed) |
-| `amplitude_loop_overshoot` | at most 30 % | not settled (missed) | not settled (missed) | not settled (missed) |
-| `amplitude_loop_carrier_settles` | 1 | 1 | 1 | 1 |
-| `amplitude_loop_carrier_overshoot` | at most 30 % | not settled before the step (missed) | not settled before the step (missed) | 38.4 (missed) |
-| `vrect_clamp_settles` | 1 | 1 | 0 (missed) | 1 |
-| `vrect_clamp_overshoot` | at most 30 % | not settled before the step (missed) | not settled (missed) | 4.2 |
 
 Notes on the figures:
 
@@ -169,15 +169,32 @@ last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failure stands in `signoff/pending`. The locked limits in
 `signoff/guro.limits.toml` are a copy of the lock and are never edited here.
 
-The longest single run is the `cycle` bench (the whole circuit, up to 6 us
-of RF at the typical corner, 30 minutes of one core in the CI run of
-618475a). That CI run took 43 minutes on 8 cores, as `cycle` started 11
-minutes in, and about 243 minutes of CPU; the CI run of the head, with
-the same netlists and benches, took 41 minutes. An earlier revision's CI
-run of about 265 CPU-minutes took 128 minutes pinned to 2 cores, so this
-one is estimated at about 117 minutes there, 3 minutes within the
-120-minute bound; it has not been measured, and `signoff/pending` keeps it
-open. The 8-core time is 11 minutes over the 30-minute aim.
+`.ci/run` prints, after the open items, each bench's CPU minutes over its
+corners and samples, their sum and the wall time. In the CI run of e7b5195
+they were as follows (8 cores, 2240 s of wall time, 37 minutes).
+
+| Bench | CPU minutes | Runs |
+|---|---|---|
+| `phase1` | 57.7 | 6 |
+| `phase2` | 31.2 | 3 |
+| `cycle` | 24.9 | 1 |
+| `oscillation` | 19.3 | 9 |
+| `stability` | 17.2 | 3 |
+| `whole` | 13.8 | 3 |
+| `trim` | 13.0 | 60 |
+| `aux_charging` | 10.4 | 1 (tt only) |
+| `startup`, `control`, `tuning`, `switches`, `aux` | 3.2 | 15 |
+| Sum | 190.6 | |
+
+The longest single run is the `cycle` bench (the whole circuit, 4.6 us of
+RF at the typical corner, 24.9 minutes of one core), which signoff started
+about 12 minutes into the run. The sum is over the plan's 150 CPU-minute
+budget and the wall time over the 30-minute aim; an earlier revision of
+about 265 CPU-minutes took 128 minutes pinned to 2 cores, so this one is
+estimated at about 92 minutes there, within the 120-minute bound but not
+measured. `signoff/pending` keeps both open. The 3 us cold starts of VAUX
+run outside CI (`make coldstart`), and the `aux_charge_least` stretch row
+runs at tt in CI and at the outer corners in `make coldstart`.
 
 GURO contains no synthesisable logic. The phase decision, the level shifters
 and the trim switches are transistor-level and run below 0.6 V, where the
