@@ -451,11 +451,11 @@ A row that is still missed keeps its numbered attempts here.
      each bench's CPU minutes and their sum. The 3 us cold starts of
      ``aux`` left CI for ``make coldstart``, ``aux_charging`` runs at tt
      in CI, ``trim`` steps its search at 400 ns and its lag ramp at 40 ns
-     (27.3 to 13.0 CPU minutes), and the -20 dBm stretch row of ``phase1``
+     (22.1 to 13.0 CPU minutes), and the -20 dBm stretch row of ``phase1``
      runs the worst frequency only. ``phase1`` now runs two candidate
      codes at the worst frequency (F41), which costs about one run a
-     corner. The CI run of 63cb673 took 37 minutes on 8 cores and about
-     210 CPU minutes; that of e7b5195 37 minutes and 190.6 CPU minutes
+     corner. The CI run of 63cb673 took 37 minutes on 8 cores and 199.7 CPU
+     minutes; that of e7b5195 37 minutes and 190.6 CPU minutes
      (``.ci/run``), still over the plan's 150 and the 30-minute aim, with
      ``cycle`` (24.9 minutes of one core) started about 12 minutes in.
 
