@@ -55,8 +55,8 @@ The IP's pins are listed in the following table.
 
 Every locked row of the specification is listed below with its limit. All
 figures are from the schematic (no layout is extracted yet) and come from
-`signoff run signoff/guro.toml` in the CI run of e7b5195 (a fresh clone) (`bash .ci/run`,
-which calls `make check`); the table that signoff writes is
+`signoff run signoff/guro.toml` in the CI run of e7b5195, in a fresh clone
+(`bash .ci/run`, which calls `make check`); the table that signoff writes is
 build/signoff/guro/spec/table.md. A row that is missed stands in
 `signoff/pending` with its reason, and GURO design failures
 (`doc/failures.rst`) keeps the attempts.
@@ -121,8 +121,8 @@ Notes on the figures:
   their worst frequency and codes from the AC resonances warped to their
   10 ps step, since the trapezoidal rule resonates the tank 4.8 MHz lower
   (GURO design failures, 2.10).
-- `phase2_entry` is a real entry at tt and ff_hot (decision at 0.44 and
-  0.33 us). At ss_cold the comparator decides about 1.9 us after its
+- `phase2_entry` is a real entry at tt and ff_hot (decision at 0.53 and
+  0.38 us). At ss_cold the comparator decides about 1.9 us after its
   threshold, so the slow ramp that finds VH reads it high and the decision
   comes at once from the preset; `vh_carrier_shift` shows it.
 - `cycle` runs the whole circuit at tt from 2 mV below VH at the worst
