@@ -355,8 +355,10 @@ in the following table.
        different codes.
      - blocking
      - Open. The whole cycle at tt completes with code 8 at 2425.75 MHz,
-       where Phase 2 misses its output row; code 7 there meets Phase 2
-       and stalled the cycle before (GURO design failures, 2.11).
+       where Phase 2 misses its output row; with code 7 Phase 2 misses it
+       too and the cycle stalls after its exit. Code 7 met Phase 2 at
+       2427.13 MHz before a change that adds nothing at the tank's pins
+       moved the plan (GURO design failures, 2.11 and 2.12).
      - ``cycle`` (second entry); ``phase2`` at the worst frequency
    * - F31
      - The bias network and the amplitude loop are far slower than a
