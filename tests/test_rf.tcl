@@ -9,6 +9,15 @@ near  rf_window_start     {lindex [rf::window 2.5e9 1e-6 100] 0} 0.96e-6 1e-9
 near  rf_window_end       {lindex [rf::window 2.5e9 1e-6 100] 1} 1e-6 1e-9
 fails rf_window_too_long  {rf::window 2.5e9 10e-9 100} "*do not fit*"
 fails rf_window_no_cycles {rf::window 2.5e9 1e-6 0} "*at least one cycle*"
+# 480 periods of 2.4 GHz are exactly 200 ns; 2.45 GHz gives 490 periods
+near  rf_windows_first    {lindex [rf::windows 2.4e9 1.2e-6 200e-9] 0} 0.8e-6 1e-9
+near  rf_windows_middle   {lindex [rf::windows 2.4e9 1.2e-6 200e-9] 1} 1.0e-6 1e-9
+near  rf_windows_last     {lindex [rf::windows 2.4e9 1.2e-6 200e-9] 2} 1.0e-6 1e-9
+near  rf_windows_end      {lindex [rf::windows 2.4e9 1.2e-6 200e-9] 3} 1.2e-6 1e-9
+near  rf_windows_periods  {lindex [rf::windows 2.45e9 1e-6 200e-9] 0} [expr {1e-6 - 980 / 2.45e9}] 1e-9
+fails rf_windows_overlap  {rf::windows 2.4e9 0.3e-6 200e-9} "*do not fit*"
+fails rf_windows_span     {rf::windows 2.4e9 1.2e-6 0} "*positive time*"
+fails rf_windows_garbled  {rf::windows 2.4e9 1.2e-6 2x} "*positive time*"
 
 #---- envelope -----------------------------------------------------------------
 near  rf_envelope_late    {rf::envelope tests/cases/rf_sine.txt 15e-9 20e-9} 0.4 0.01
@@ -32,6 +41,14 @@ near  rf_worst_negative   {rf::worst {-2.0 0.5} max} 0.5 1e-9
 fails rf_worst_empty      {rf::worst {} min} "*no figures*"
 fails rf_worst_garbled    {rf::worst {1.0 nan} min} "*not a number*"
 fails rf_worst_bound      {rf::worst {1.0 2.0} least} "*bound*"
+
+#---- largest change -----------------------------------------------------------
+near  rf_change_negative  {rf::largest_change {0.03 -0.69 0.2}} -0.69 1e-9
+near  rf_change_neg_rev   {rf::largest_change {0.2 -0.69 0.03}} -0.69 1e-9
+near  rf_change_positive  {rf::largest_change {-0.05 0.12}} 0.12 1e-9
+near  rf_change_pos_rev   {rf::largest_change {0.12 -0.05}} 0.12 1e-9
+fails rf_change_empty     {rf::largest_change {}} "*no changes*"
+fails rf_change_garbled   {rf::largest_change {0.1 failed}} "*not a number*"
 
 #---- resampling ---------------------------------------------------------------
 # the ramp of rf_ramp.txt rises to 1.0 at 1 us and falls to 0 at 2 us

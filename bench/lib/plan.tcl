@@ -4,10 +4,13 @@
 source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval plan {
-    # The settings of phase1's own runs: 0.6 us settles the tank and Y1,
-    # and 150 cycles are averaged.
-    variable tstop  0.6e-6
-    variable cycles 150
+    # The tank and its bias nodes must settle before the charging is read:
+    # a drift of the stage-1 gate bias under the carrier once took the tank
+    # to a low state about 1.2 us into the run. The figure is the average of
+    # the last 200 ns, and its change from the 200 ns before shows whether
+    # the run has settled.
+    variable tstop 1.2e-6
+    variable span  200e-9
 }
 
 #---- candidates ---------------------------------------------------------------
@@ -54,26 +57,34 @@ proc plan::pick {charges} {
     return $best
 }
 
-# Phase-1 net charging of C1 at 0.60 V, in uA, for CODE at FREQ
+# Phase-1 net charging of C1 at 0.60 V for CODE at FREQ, as a dict: current
+# (the last window, uA) and change (from the window before it, uA).
 proc plan::charge {name freq code} {
     variable tstop
-    variable cycles
-    lassign [rf::window $freq $tstop $cycles] from to
+    variable span
+    lassign [rf::windows $freq $tstop $span] from1 to1 from2 to2
     set control [join [list \
-        "meas tran icharge avg i(vc1) from=$from to=$to" \
+        "meas tran iprevious avg i(vc1) from=$from1 to=$to1" \
+        "meas tran icharge avg i(vc1) from=$from2 to=$to2" \
+        "echo \"iprevious = \$&iprevious\"" \
         "echo \"icharge = \$&icharge\""] \n]
     set deck [rf::deck [dict create frf $freq prf_dbm [rf::power] code $code \
                  vc1 0.60 vrect 1.2 phase 0 tstop $tstop control $control]]
-    set figures [spice::figures [spice::run $name $deck icharge]]
-    return [expr {[spice::figure $figures icharge] * 1e6}]
+    set figures [spice::figures [spice::run $name $deck {iprevious icharge}]]
+    set current  [expr {[spice::figure $figures icharge] * 1e6}]
+    set previous [expr {[spice::figure $figures iprevious] * 1e6}]
+    return [dict create current $current change [expr {$current - $previous}]]
 }
 
 # Runs Phase 1 at FREQ with both candidate codes and returns a dict: charges
-# (code to uA, in the order run) and code (the one chosen).
+# and changes (code to uA, in the order run) and code (the one chosen).
 proc plan::choose {name freq resonances} {
     set charges [dict create]
+    set changes [dict create]
     foreach code [plan::candidates $freq $resonances] {
-        dict set charges $code [plan::charge ${name}_code$code $freq $code]
+        set run [plan::charge ${name}_code$code $freq $code]
+        dict set charges $code [dict get $run current]
+        dict set changes $code [dict get $run change]
     }
-    return [dict create charges $charges code [plan::pick $charges]]
+    return [dict create charges $charges changes $changes code [plan::pick $charges]]
 }

@@ -18,6 +18,20 @@ proc rf::window {freq tend cycles} {
     return [list [expr {$tend - $span}] $tend]
 }
 
+# The last two windows of whole carrier periods before TEND, each as near
+# SPAN as whole periods allow, as {from to from to}: the earlier one first.
+proc rf::windows {freq tend span} {
+    if {![spice::number $span] || $span <= 0} {
+        error "rf: window span must be a positive time, not '$span'"
+    }
+    set cycles [expr {int(round($span * $freq))}]
+    lassign [rf::window $freq $tend $cycles] from to
+    if {2.0 * $cycles / $freq > $tend * (1.0 + 1e-9)} {
+        error "rf: two windows of $cycles cycles at $freq Hz do not fit before $tend s"
+    }
+    return [concat [rf::window $freq $from $cycles] [list $from $to]]
+}
+
 # Largest magnitude of a wrdata vector between FROM and TO.
 proc rf::envelope {file from to} {
     lassign [spice::table $file 1] times values
@@ -72,6 +86,23 @@ proc rf::worst {values bound} {
         max     { return [tcl::mathfunc::max {*}$values] }
         default { error "rf: bound must be min or max, not $bound" }
     }
+}
+
+# The change of largest magnitude among several, with its sign.
+proc rf::largest_change {values} {
+    if {[llength $values] == 0} {
+        error "rf: no changes to choose from"
+    }
+    set largest {}
+    foreach value $values {
+        if {![spice::number $value]} {
+            error "rf: change '$value' is not a number"
+        }
+        if {$largest eq {} || abs($value) > abs($largest)} {
+            set largest $value
+        }
+    }
+    return $largest
 }
 
 #---- block-bench decks --------------------------------------------------------
