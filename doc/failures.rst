@@ -376,6 +376,47 @@ A row that is still missed keeps its numbered attempts here.
    conducts just below it, so the gate drive must reach threshold only
    near the knee.
 
+1.15 Phase-1 charging falls once the tank settles (rows ``phase1_charge``
+   at ff_hot and ``phase1_settled``; still missed, not landed)
+   Hand runs of ``phase1`` decks at ff_hot, 2.40 GHz, code 15, 2 us
+   (schematic): 12.2 uA over 0.5 to 0.8 us, -0.58 uA from 1.4 us. The
+   stage-1 NMOS gate bias vgn fell from 0.384 to 0.05 V and the swing from
+   0.81 to 0.39 V: the amplitude detectors, whose gates are coupled from
+   the pins, conduct under the carrier in Phase 1 too and pull vgn to VSS
+   within about 1.2 us, and the pair's falling gate capacitance moves the
+   resonance above the carrier (the low state of 2.11). ``phase1`` at 0.6
+   us read the first state; it now runs 1.2 us and prints the change over
+   its last 200 ns (``phase1_settled``).
+
+   Attempt 1: a switch in the detectors' common source, open in Phase 1.
+   ff_hot, 2.40 GHz: 5.75 uA with code 15 and 11.2 uA with code 14, flat
+   from 0.3 us, vgn 0.42 V (hand runs, 2 us). But vgn's Phase-1 rest level
+   rose, so the plan moved: at tt the worst frequency went from 2430.5 to
+   2417.2 MHz, ``phase2_draw`` at ss_cold rose to 13.04 uA (met at 1.69
+   before) and the whole cycle at tt held Phase 2 through its window
+   (``cycle_gain`` -3.88 mV).
+
+   Attempt 2: the same switch, with a replica of the two detectors, gates
+   on the ib1 input, switched onto vgn in Phase 1 on its source side.
+   ``phase1`` met at every corner (least 7.08 uA at tt, 8.76 at ss_cold,
+   5.79 at ff_hot), ``phase2_draw`` held at tt (5.32 uA) and ss_cold (1.90
+   uA) and ``cycle_gain`` at tt (+5.48 mV), but ``oscillation`` at tt fell
+   to 1.2e-4 V: ngspice's direct Newton step found an operating point with
+   stage 2 and the clamp latched, where gmin stepping finds the balanced
+   one. The bench's operating point is itself a hazard.
+
+   Attempt 3: the replica's switch on its drain side. ``oscillation`` at
+   tt 0.702 V again; ``phase1`` tt 8.24 and 7.09 uA, ss_cold 12.95 and
+   8.82 uA, ff_hot 5.78 and 10.37 uA at 2.40 and 2.48 GHz, changes within
+   0.1 uA except 0.137 uA at ss_cold, 2.40 GHz, where vgn and the tail
+   bias still drift over 2 us (leakage-level nodes at 0 C). But
+   ``phase2_draw`` at ss_cold rose to 14.38 uA (2440 MHz, code 2, the
+   tank in its high state) and ``phase1`` did not finish its worst
+   frequency runs within 60 minutes at any corner (signoff run on 8 cores
+   of the attempt's tree). Not landed: the detectors must be cut off in
+   Phase 1 without moving the Phase-2 plan, which is the one-tank-state
+   work of design review F30.
+
 2. Whole circuit
 ----------------
 
