@@ -391,13 +391,14 @@ A row that is still missed keeps its numbered attempts here.
    Attempt 1: a switch in the detectors' common source, open in Phase 1.
    ff_hot, 2.40 GHz: 5.75 uA with code 15 and 11.2 uA with code 14, flat
    from 0.3 us, vgn 0.42 V (hand runs, 2 us). But vgn's Phase-1 rest level
-   rose, so the plan moved: at tt the worst frequency went from 2430.5 to
+   rose, so the plan moved (``signoff sim`` of the attempt's tree): at tt the worst frequency went from 2430.5 to
    2417.2 MHz, ``phase2_draw`` at ss_cold rose to 13.04 uA (met at 1.69
    before) and the whole cycle at tt held Phase 2 through its window
    (``cycle_gain`` -3.88 mV).
 
    Attempt 2: the same switch, with a replica of the two detectors, gates
-   on the ib1 input, switched onto vgn in Phase 1 on its source side.
+   on the ib1 input, switched onto vgn in Phase 1 on its source side
+   (``signoff sim`` of each bench on the attempt's tree, schematic).
    ``phase1`` met at every corner (least 7.08 uA at tt, 8.76 at ss_cold,
    5.79 at ff_hot), ``phase2_draw`` held at tt (5.32 uA) and ss_cold (1.90
    uA) and ``cycle_gain`` at tt (+5.48 mV), but ``oscillation`` at tt fell
