@@ -11,9 +11,25 @@ set temperature [spice::env SIGNOFF_TEMP]
 set dir         [spice::workdir]
 
 #---- deck ---------------------------------------------------------------------
-# Trim pins come through 1 kOhm; phase comes from the comparator and loads
-# it with 20 fF and two minimum inverters, as in the top level.
-set circuit {
+# The blocks as the top level loads them: C1 on VC1, guro_rect's ib1 input
+# diodes on ib1, and guro_ctrl on the phase net with VRECT held at 1.2 V
+# and Y1 and Y2 on 2 pF. C1 and the diodes are read from the top level and
+# guro_rect, so the bench follows them. Trim pins come through 1 kOhm.
+proc loadLines {file pattern} {
+    set handle [open $file r]
+    set lines [regexp -all -inline -line $pattern [read $handle]]
+    close $handle
+    if {$lines eq ""} {
+        error "trim: no line of $file matches '$pattern'"
+    }
+    return [string map {" vss " " 0 "} [join $lines \n]]
+}
+set c1Line    [loadLines [file join $root netlist guro.spice] {^xc1\s+vc1\s+vss\s.*$}]
+set diodeLines [loadLines [file join $root netlist guro_rect.spice] {^x\S+\s+ib1\s+ib1\s+vss\s+vss\s.*$}]
+if {[llength [split $diodeLines \n]] != 6} {
+    error "trim: guro_rect has [llength [split $diodeLines \n]] ib1 input diodes, not 6"
+}
+set circuit [string map [list @C1@ $c1Line @DIODES@ $diodeLines] {
 .param prf_dbm=-15 frf=2.44e9 rf_on=0 kick=0
 .param tb0=0 tb1=0 tb2=0
 .param tstop=140u
@@ -27,30 +43,69 @@ vth2   a2    0     {tb2 * 1.2}
 rth2   a2    th2   1k
 xref   vc1 0 th0 th1 th2 phase vref vsense ibias ib1 ready guro_ref
 xcomp  vc1 0 vsense vref ibias ready phase                   guro_comp
-xload  ib1 ib1 0 0    sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire  phase 0 20f
-xinvp  pout phase vc1 vc1  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvn  pout phase 0   0    sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xctrl  vc1 vrect y1 y2 0 phase vmax p1 bst                   guro_ctrl
+vrect  vrect 0     1.2
+cy1    y1    0     2p
+cy2    y2    0     2p
+@C1@
+@DIODES@
+}]
+
+#---- runs ---------------------------------------------------------------------
+# Runs DECK's circuit once for each entry of RUNS, {file code temperature
+# step stop}, one ngspice run in all, each from a reset with its trim code.
+# The header's .temp is the corner's and each reset restores it, so 'option
+# temp' follows every reset. VC1 can never pass the source's 0.90 V, but at
+# these steps guro_ctrl's Phase-2 entry sometimes sent it to 2 to 3 V and
+# held it there (the trapezoidal rule and Gear alike, about one run in 60,
+# and the least change of the circuit moved which); a run with VC1 above
+# 1.0 V is run again with steps of at most 50 ns, which in the run looked
+# into gave no such event. The header's seed gives the repeat the same
+# mismatch sample. A repeat that still passes 1.0 V is an error.
+proc rampControl {runs fine} {
+    set control ".control\nset num_threads=1\n"
+    foreach run $runs {
+        lassign $run file code temperature step stop
+        append control "alterparam tb0=[expr {$code & 1}]\n"
+        append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
+        append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
+        append control "reset\noption temp=$temperature\n"
+        append control "tran $step $stop [expr {$fine ? "0 50n " : ""}]uic\n"
+        append control "wrdata $file v(vc1) v(phase)\n"
+    }
+    return "$control.endc\n.end\n"
+}
+proc runRamps {name title deck runs} {
+    spice::run $name "$title\n[spice::preamble]\n$deck\n[rampControl $runs 0]"
+    set again {}
+    foreach run $runs {
+        set peak [trim::peak [spice::table [lindex $run 0] 2]]
+        if {$peak > 1.0} {
+            puts "# trim: [file tail [lindex $run 0]] reached VC1 of $peak V; run again with 50 ns steps"
+            lappend again $run
+        }
+    }
+    if {$again eq ""} return
+    spice::run ${name}_fine "$title, 50 ns steps\n[spice::preamble]\n$deck\n[rampControl $again 1]"
+    foreach run $again {
+        set peak [trim::peak [spice::table [lindex $run 0] 2]]
+        if {$peak > 1.0} {
+            error "trim: [file tail [lindex $run 0]] reached VC1 of $peak V with 50 ns steps too"
+        }
+    }
 }
 
-#---- control ------------------------------------------------------------------
+#---- code search --------------------------------------------------------------
 # Every code at 27 C on a 2 mV/us ramp, then the chosen one at the corner
-# temperature; all in one run, so that the mismatch sample is the same
-# throughout. Steps of 400 ns (0.8 mV) chose the same code and gave the
-# same VH, VL and hysteresis as 200 ns in six tt samples, and 200 ns moved
-# the search's thresholds by under 0.1 mV against 50 ns.
-set control ".control\nset num_threads=1\nset temp=27\n"
+# temperature; the search is one run, so that the mismatch sample is the
+# same throughout. Steps of 400 ns (0.8 mV) chose the same code as 200 ns
+# in six tt samples with the bench's earlier stand-in loads; not rerun with
+# these.
+set runs {}
 for {set code 0} {$code < 8} {incr code} {
-    append control "alterparam tb0=[expr {$code & 1}]\n"
-    append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
-    append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-    append control "reset\ntran 400n 245u uic\n"
-    append control "wrdata $dir/trim_code$code.txt v(vc1) v(phase)\n"
+    lappend runs [list $dir/trim_code$code.txt $code 27 400n 245u]
 }
-append control ".endc\n.end\n"
-
-set text "trim search\n[spice::preamble]\n$circuit\n$control"
-spice::run trim_search $text
+runRamps trim_search "trim search" $circuit $runs
 
 set vhs [dict create]
 for {set code 0} {$code < 8} {incr code} {
@@ -60,41 +115,39 @@ set code [trim::choose $vhs $target]
 
 #---- VH and VL at the corner --------------------------------------------------
 # 0.5 mV/us up and down through the window: the comparator's delay, about
-# 1 us, then costs about 0.5 mV. Steps of 250 ns move VH and VL by under
-# 0.02 mV against 100 ns.
-set slowRamp "pwl(0 0 20u 0.45 60u 0.50 660u 0.80 1460u 0.40)"
+# 1 us, then costs about 0.5 mV. After VL the ramp goes on down to 0.30 V,
+# and the phase must stay low all the way. Steps of 250 ns moved VH and VL
+# by under 0.02 mV against 100 ns with the earlier stand-in loads.
+set slowRamp "pwl(0 0 20u 0.45 60u 0.50 660u 0.80 1460u 0.40 1660u 0.30)"
 set final [string map [list "pwl(0 0 20u 0.45 245u 0.90)" $slowRamp] $circuit]
-set control ".control\nset num_threads=1\nset temp=$temperature\n"
-append control "alterparam tb0=[expr {$code & 1}]\n"
-append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
-append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-append control "reset\ntran 250n 1460u uic\n"
-append control "wrdata $dir/trim_final.txt v(vc1) v(phase)\n"
-
-# the default code on the same slow ramp, for the untrimmed spread; only
-# its rise is read, so the run ends at the ramp's top (0.80 V at 660 us)
-append control "alterparam tb0=[expr {$defaultCode & 1}]\n"
-append control "alterparam tb1=[expr {($defaultCode >> 1) & 1}]\n"
-append control "alterparam tb2=[expr {($defaultCode >> 2) & 1}]\n"
-append control "reset\ntran 250n 660u uic\n"
-append control "wrdata $dir/trim_default.txt v(vc1) v(phase)\n"
+# the default code on the same slow ramp gives the untrimmed spread; only
+# its rise is read, so that run ends at the ramp's top (0.80 V at 660 us)
+runRamps trim_final "trim final" $final [list \
+    [list $dir/trim_final.txt $code $temperature 250n 1660u] \
+    [list $dir/trim_default.txt $defaultCode $temperature 250n 660u]]
 
 # 5 mV/us ramp after a hold at 0.45 V gives the divider lag
 set lagRamp "pwl(0 0 20u 0.45 60u 0.45 90u 0.60)"
-append control ".endc\n.end\n"
-spice::run trim_final "trim final\n[spice::preamble]\n$final\n$control"
 
 set columns [spice::table $dir/trim_final.txt 2]
 set vh [trim::crossing $columns rise]
-set vl [trim::crossing $columns fall]
+# A part that never leaves Phase 2 on the way down has no VL: the VL and
+# hysteresis rows then have no figure and fail, and so does the count of
+# returns, which is counted from VL.
+if {[catch {trim::crossing $columns fall} vl]} {
+    puts "# trim: $vl"
+    set vl {}
+}
+lassign [trim::floor $columns] floorVc1 floorPhase
 
-# Steps of 40 ns read the lag within 12 ns of 10 ns steps (six tt samples)
+# Steps of 40 ns read the lag within 12 ns of 10 ns steps (six tt samples,
+# stand-in loads)
 set lagDeck [string map [list "pwl(0 0 20u 0.45 245u 0.90)" $lagRamp] $circuit]
-set control ".control\nset num_threads=1\nset temp=$temperature\n"
+set control ".control\nset num_threads=1\n"
 append control "alterparam tb0=[expr {$code & 1}]\n"
 append control "alterparam tb1=[expr {($code >> 1) & 1}]\n"
 append control "alterparam tb2=[expr {($code >> 2) & 1}]\n"
-append control "reset\ntran 40n 90u uic\n"
+append control "reset\noption temp=$temperature\ntran 40n 90u uic\n"
 append control "wrdata $dir/trim_lag.txt v(vc1) v(vsense)\n"
 append control ".endc\n.end\n"
 spice::run trim_lag "trim lag\n[spice::preamble]\n$lagDeck\n$control"
@@ -114,6 +167,11 @@ puts "default_code = $defaultCode"
 spice::print vh_untrimmed_v [trim::crossing [spice::table $dir/trim_default.txt 2] rise]
 spice::print code $code
 spice::print vh_v $vh
-spice::print vl_v $vl
-spice::print hyst_mv [expr {1000.0 * ($vh - $vl)}]
+if {$vl ne ""} {
+    spice::print vl_v $vl
+    spice::print hyst_mv [expr {1000.0 * ($vh - $vl)}]
+    spice::print returns_below_vl [trim::returns $columns] %d
+}
+spice::print floor_vc1_v $floorVc1
+spice::print floor_phase_v $floorPhase
 spice::print vsense_lag_us [expr {1e6 * $lag}]

@@ -1053,6 +1053,44 @@ A row that is still missed keeps its numbered attempts here.
    six units would add about 14 nA at tt and leave the control current
    near 191 nA.
 
+3.20 Comparator below VL (rows ``phase1_below_vl`` and
+   ``returns_below_vl``)
+   ``trim`` loaded guro_ref and guro_comp with stand-ins (one small diode on
+   ib1, 20 fF and an inverter on the phase net, no C1), read VL as the
+   first fall and stopped at 0.40 V, and its 'set temp=27' never changed
+   the temperature (the header's .temp holds, and each reset restores it),
+   so every part was trimmed at its corner's temperature. It now loads the
+   blocks as the top level does (C1, the six ib1 input diodes of
+   guro_rect, guro_ctrl on the phase net with VRECT at 1.2 V and Y1 and Y2
+   on 2 pF), sets the temperature after each reset, ramps on to 0.30 V and
+   counts the returns to Phase 2 after VL. The loads move VC1 at the phase
+   edges (charge shared with Y1 and Y2), so VH and VL are read at the last
+   sample before the edge. ``signoff sim`` of ``trim`` at three corners,
+   20 parts each, on the pre-fix circuit:
+
+   - ss_cold: 16 parts back in Phase 2 by VC1 of 0.30 V, one with no VL
+     (code 6, never leaves Phase 2). At VC1 near 0.40 V the load diode
+     leaves x1 about 70 mV above the tail, the native pair is in triode, x
+     follows x1, and the gain stage (xp5 against a mirror of xp5r) is
+     balanced, so y settles on its devices' mismatch.
+   - ff_hot: the phase rises to 0.03 to 0.13 V at 0.30 V in 15 parts with
+     y low and w at VC1: the output PMOS leaks about 10 nA at zero gate
+     drive and the output NMOS, its threshold near 0.45 V, barely holds it.
+     Seven parts chatter at VL (2 to 8 returns), because opening the
+     Phase-2 short of rh leaves the tap at the VL ratio until its MIM
+     charges over about 2.5 us, while S2 lifts VC1 by about 5 mV.
+   - tt: one return at VL in 4 parts.
+
+   Once, in about 60 runs, guro_ctrl's Phase-2 entry at 400 ns steps sent
+   VC1 to 2 to 3 V and held it there, which no circuit can do from a
+   0.9 V source; Gear did not avoid it and 50 ns steps did, so such a run
+   is repeated with 50 ns steps.
+
+3.21 Hysteresis at ff_hot with the top level's loads (row ``hysteresis``)
+   With the loads of 3.20, two ff_hot parts of 20 read 45.37 and 46.55 mV
+   against at least 50 mV (least 72.98 mV at tt and 73.04 mV at ss_cold),
+   ``signoff sim`` of ``trim`` on the pre-fix circuit.
+
 4. Tuning bank and auxiliary rectifier, guro_tune and guro_aux
 ---------------------------------------------------------------
 

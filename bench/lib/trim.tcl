@@ -4,8 +4,11 @@
 namespace eval trim {}
 
 #---- crossings ----------------------------------------------------------------
-# VC1 at which phase crosses half of VC1 on EDGE (rise or fall). Samples
-# before VC1 first passes ARM are skipped, because the comparator output
+# VC1 at the last sample before phase crosses half of VC1 on EDGE (rise or
+# fall). Not interpolated: the top level's loads move VC1 at the edge itself
+# (S1 shares C1 with Y1 on entry, S2 with Y2 on exit), and the threshold is
+# where VC1 stood when the comparator turned. Samples before VC1 first
+# passes ARM are skipped, because the comparator output
 # only means something once the reference runs. A fall is searched only
 # after the VC1 peak, so a ramp up and down gives VH and VL from one table.
 proc trim::crossing {columns edge {arm 0.4}} {
@@ -33,10 +36,52 @@ proc trim::crossing {columns edge {arm 0.4}} {
         set d1 [expr {[lindex $phase $i] - 0.5 * $v1}]
         if {($edge eq "rise" && $d0 < 0 && $d1 >= 0)
             || ($edge eq "fall" && $d0 >= 0 && $d1 < 0)} {
-            return [expr {$v0 + ($v1 - $v0) * $d0 / ($d0 - $d1)}]
+            return $v0
         }
     }
     error "trim: no $edge of phase after VC1 reached $arm V"
+}
+
+#---- below VL -----------------------------------------------------------------
+# Number of times phase rises again through half of VC1 after the first
+# fall that follows the VC1 peak; an error when there is no such fall.
+proc trim::returns {columns} {
+    set vl [trim::crossing $columns fall]
+    lassign $columns time vc1 phase
+    set peak 0
+    for {set i 0} {$i < [llength $vc1]} {incr i} {
+        if {[lindex $vc1 $i] > [lindex $vc1 $peak]} { set peak $i }
+    }
+    set count 0
+    set low 0
+    for {set i [expr {$peak + 1}]} {$i < [llength $vc1]} {incr i} {
+        set d [expr {[lindex $phase $i] - 0.5 * [lindex $vc1 $i]}]
+        if {!$low} {
+            if {$d < 0} { set low 1 }
+        } elseif {$d >= 0} {
+            incr count
+            set low 0
+        }
+    }
+    return $count
+}
+
+# Highest VC1 of a table
+proc trim::peak {columns} {
+    lassign $columns time vc1 phase
+    if {[llength $vc1] < 2} {
+        error "trim: table has no ramp"
+    }
+    return [tcl::mathfunc::max {*}$vc1]
+}
+
+# VC1 and phase at the end of the ramp
+proc trim::floor {columns} {
+    lassign $columns time vc1 phase
+    if {[llength $vc1] < 2 || [llength $vc1] != [llength $phase]} {
+        error "trim: table has no ramp"
+    }
+    return [list [lindex $vc1 end] [lindex $phase end]]
 }
 
 #---- trim choice --------------------------------------------------------------
