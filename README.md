@@ -15,7 +15,10 @@ runs from a tail that mirrors the reference's `ib1` under an amplitude
 regulation loop, a separate clamp rectifier on its own tap holds the tank's
 swing in Phase 2 and returns the carrier's surplus into C1, and the
 comparator decides about 1 us after its threshold. At tt the whole circuit
-completes a Phase-2 to Phase-2 cycle. There is no layout, no Verilog-A
+completes a Phase-2 to Phase-2 cycle with code 8 at the worst frequency,
+one step above code 7, the code that Phase 1's choice and the production
+trim take there; with code 7 the cycle stalls after its first Phase 2
+(`phase2_detuning_margin` in `signoff/pending`). There is no layout, no Verilog-A
 model and no datasheet yet, and several rows of the specification are
 still missed (section 3). Redesigns of stage 1, the clamp and the
 reference core after the revised plan were run but have not landed (GURO
@@ -88,6 +91,17 @@ build/signoff/guro/spec/table.md. A row that is missed stands in
 | `phase1_charge_m20dbm (stretch)` | at least 0.2 uA, worst frequency only | 1.16 | 1.35 | 0.87 |
 | `cold_start (stretch)` | at most 2 ms, model | no model yet |  |  |
 
+The three corners pair each passive corner with the temperature that
+offsets it, and the crossings are not run in CI (`crossings` in
+`signoff/pending`). The blocks as built already fail there: the tuning row
+at ss with its high passives at 70 C, where the highest code does not reach
+the top of the band, and at ff with its low passives at 0 C, where the
+lowest code does not reach the bottom, because the tank's resonance falls
+with temperature; the hysteresis row at ff with high passives at 70 C,
+where mismatch parts fall below 50 mV; and at ss with low passives at 0 C,
+where a trimmed part returns to Phase 2 below VL. So `tuning_gap` and
+`hysteresis` hold over 0 to 70 C only at these three corners.
+
 The project adds rows of its own for the whole circuit, the switch block,
 the control, the auxiliary rectifier, the stage-1 pair and the loops, listed
 in the following table from the same run.
@@ -100,7 +114,7 @@ in the following table from the same run.
 | `switches_bbm_s3_s2` | at least 0 ns | 13.2 | 17.3 | 9.08 |
 | `vrect_clamp` | at most 1.95 V | 1.568 | 1.575 | 1.691 |
 | `vrect_clamp_leakage` | at most 20 nA | 0.41 | 0.04 | 5.74 |
-| `vrect_loss_phase1` | at most 20 nA | 0.57 | 0.09 | 16.5 |
+| `vrect_loss_phase1` | at most 20 nA, guro_ctrl alone (below) | 0.57 | 0.09 | 16.5 |
 | `switches_powerup` | 1 | 1 | 1 | 1 |
 | `core_spread` | at most 20 % | 8.9 | 45.9 (missed) | 4.8 |
 | `first_close` | at least 0.56 V | 0.602 | 0.606 | VC1 below 0.3 V on 1 uA (missed) |
@@ -113,6 +127,11 @@ in the following table from the same run.
 | `oscillation_typical` | at least 0.3 V, tt | 0.701 |  |  |
 
 Notes on the figures:
+
+- `vrect_loss_phase1` is guro_ctrl's loss alone (S3, the clamp, the VMAX
+  selector and the level shifter). guro_rect's bias also draws from VRECT
+  through VMAX in Phase 1 and is not included, so the IP's Phase-1 loss
+  from VRECT is larger than this row.
 
 - The RF benches other than `aux` run at ngspice's default tolerance and
   are not yet shown to be converged; this stands in `signoff/pending`.
