@@ -66,7 +66,7 @@ build/signoff/guro/spec/table.md. A row that is missed stands in
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `phase1_charge` | at least 1.0 uA | 8.12 | 9.18 | 6.46 |
+| `phase1_charge` | at least 1.0 uA | 8.12 | 9.18 | missed once the tank settles (GURO design failures, 1.15) |
 | `phase2_draw` | at most 6.0 uA | 4.92 | 1.69 | 10.9 (missed) |
 | `phase2_output` | at least 4.5 uA | 3.70 (missed) | -1.08 (missed) | -1.90 (missed) |
 | `oscillation` | at least 0.3 V | 0.701 | 2.5e-8 (missed) | 1.9e-9 (missed) |
