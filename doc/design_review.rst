@@ -458,3 +458,37 @@ in the following table.
      - blocking
      - Open, with F32 and F37.
      - ``phase2`` at ff_hot (pending)
+
+5. Fault reports on the built circuit
+-------------------------------------
+
+Faults reported against the built circuit, one row each; GURO design
+failures keeps their runs and attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR19
+     - At ff_hot, 2.40 GHz, Phase-1 charging turns negative once the tank
+       settles into its low state.
+     - blocking
+     - Open after three attempts (GURO design failures, 1.15).
+     - ``phase1`` (``phase1_settled``)
+   * - FR20
+     - At ss_cold a trimmed part returns to Phase 2 below VL, or has no
+       VL; at ff_hot the phase drifts up and chatters at VL.
+     - blocking
+     - Open after five attempts (GURO design failures, 3.20).
+     - ``trim`` (``phase1_below_vl``, ``returns_below_vl``)
+   * - FR21
+     - With the top level's loads, ff_hot mismatch parts read hysteresis
+       below 50 mV.
+     - blocking
+     - Open; a longer rh helped only with 3.20's comparator.
+     - ``trim`` (``hysteresis``)

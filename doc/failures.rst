@@ -1086,10 +1086,54 @@ A row that is still missed keeps its numbered attempts here.
    0.9 V source; Gear did not avoid it and 50 ns steps did, so such a run
    is repeated with 50 ns steps.
 
+   Attempts, each a ``signoff sim`` of ``trim`` at the three corners, 20
+   parts each, on a copy of the tree (schematic). A change of the netlist
+   redraws every later device's mismatch, so a sample number is not the
+   same part from one attempt to the next. None landed; the rows stay in
+   ``signoff/pending``.
+
+   - Attempt 1: the output PMOS as two in series and a 1 um output NMOS,
+     the loads at W of 12 um, and the gain-stage mirror 1:2 (bench then
+     still interpolating VC1 at the edge). ff_hot's phase at 0.30 V at most
+     14 mV, but ff_hot chattered at VL in 16 parts, and at ss_cold four
+     parts went back to Phase 2 and one had no VL.
+   - Attempt 2: the same with the mirror 1:4. ss_cold met in 19 parts (the
+     twentieth met the numerical event above), ff_hot chattered in 19
+     and one part's VH was 0.6456 V.
+   - Attempt 3: attempt 1 with an 18 fF MIM from the phase net to vsense,
+     which ended the chatter at every corner, and with rh 12% longer (the
+     fixed segment 65 um shorter, VH unchanged): hysteresis 51.33 to
+     98.5 mV, but at ss_cold two parts still went back to Phase 2.
+   - Attempt 4: attempt 3 with the mirror 1:3. All five rows of ``trim``
+     met at every corner (hysteresis 52.72 to 97.9 mV, VH 0.5838 to
+     0.6326 V, phase at 0.30 V at most 17 mV, no return). But y now turns
+     only once x has moved some n UT ln 3 below x1, through four times the
+     load capacitance on a few nA: ``whole`` read VH on its slow ramp more
+     than 2 mV high and decided at once from the preset at tt and ff_hot
+     (``vh_carrier_shift`` -2.07 and +1.94 mV against 1 mV), and
+     ``reference_startup`` at tt read 0.500437 V against at most 0.50
+     (``signoff sim`` of control, startup, whole and cycle).
+   - Attempt 5: the output stack, the MIM and the longer rh alone. control,
+     startup and whole held their rows (``vh_carrier_shift`` at tt 0.0001
+     mV, ``reference_startup`` at tt 0.499949 V); tt and ff_hot met
+     ``phase1_below_vl`` and ``returns_below_vl``; but at ss_cold 15 parts
+     went back to Phase 2, the least ff_hot hysteresis was 48.28 mV, and
+     one ff_hot part's VH was 0.5505 V, below ``vh_trimmed``'s 0.56 V.
+
+   The comparator needs a stage 1 that keeps its gain down to the lowest
+   VL at ss_cold without slowing its decision, or a VC1 level detector
+   that holds Phase 1 below it (as 3.19 also concluded).
+
 3.21 Hysteresis at ff_hot with the top level's loads (row ``hysteresis``)
    With the loads of 3.20, two ff_hot parts of 20 read 45.37 and 46.55 mV
    against at least 50 mV (least 72.98 mV at tt and 73.04 mV at ss_cold),
-   ``signoff sim`` of ``trim`` on the pre-fix circuit.
+   ``signoff sim`` of ``trim`` on the pre-fix circuit. A longer rh with
+   the fixed segment shorter by as much (attempts 3 to 5 of 3.20) raised
+   the least ff_hot hysteresis to 51.33 and 52.72 mV with the comparator
+   of attempts 3 and 4, and to 48.28 mV without it; not landed, with 3.20.
+   With the 27 C trim that the bench now applies, ff_hot's VH falls 35 to
+   50 mV from 27 to 70 C in the two parts looked at, so ``vh_trimmed`` at
+   ff_hot (least 0.5676 V) is close to its limit as well.
 
 4. Tuning bank and auxiliary rectifier, guro_tune and guro_aux
 ---------------------------------------------------------------

@@ -71,9 +71,9 @@ build/signoff/guro/spec/table.md. A row that is missed stands in
 | `phase2_output` | at least 4.5 uA | 3.70 (missed) | -1.08 (missed) | -1.90 (missed) |
 | `oscillation` | at least 0.3 V | 0.701 | 2.5e-8 (missed) | 1.9e-9 (missed) |
 | `tuning_gap` | at most 12 MHz | 10.22 | 11.97 | 7.69 |
-| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.584 to 0.616 | 0.593 to 0.617 | 0.582 to 0.613 |
-| `hysteresis` | 50 to 120 mV, 20 samples | 73.3 to 90.2 | 73.2 to 88.4 | 52.0 to 67.9 |
-| `vh_untrimmed (printed)` | range of 20 samples, no limit | 0.547 to 0.686 | 0.534 to 0.673 | 0.525 to 0.691 |
+| `vh_trimmed` | 0.56 to 0.64 V, 20 samples | 0.587 to 0.616 | 0.585 to 0.614 | 0.568 to 0.605 |
+| `hysteresis` | 50 to 120 mV, 20 samples | 73.0 to 90.5 | 73.0 to 85.0; no VL in 1 (missed) | 45.4 to 68.2 (missed in 2) |
+| `vh_untrimmed (printed)` | range of 20 samples, no limit | 0.548 to 0.687 | 0.536 to 0.671 | 0.528 to 0.690 |
 | `control_current` | at most 200 nA, tt only | 118.0 |  |  |
 | `comparator_current` | at most 100 nA, tt only | 70.7 |  |  |
 | `phase2_entry` | at most 1.5 us | 0.567 | 0.104 (not a real entry, see below) | 0.407 |
@@ -99,8 +99,9 @@ the top of the band, and at ff with its low passives at 0 C, where the
 lowest code does not reach the bottom, because the tank's resonance falls
 with temperature; the hysteresis row at ff with high passives at 70 C,
 where mismatch parts fall below 50 mV; and at ss with low passives at 0 C,
-where a trimmed part returns to Phase 2 below VL. So `tuning_gap` and
-`hysteresis` hold over 0 to 70 C only at these three corners.
+where a trimmed part returns to Phase 2 below VL. So `tuning_gap` holds
+over 0 to 70 C only at these three corners, and `hysteresis`, missed at
+ff_hot already, holds only at tt and ss_cold.
 
 The project adds rows of its own for the whole circuit, the switch block,
 the control, the auxiliary rectifier, the stage-1 pair and the loops, listed
@@ -125,6 +126,13 @@ in the following table from the same run.
 | `pair_share` | at most 0.8 uA | 1.16 (missed) | 0.82 (missed) | 0.66 |
 | `oscillation_ib1_low` | at least 0.3 V, ss_cold | | 3.7e-9 (missed) | |
 | `oscillation_typical` | at least 0.3 V, tt | 0.701 |  |  |
+| `phase1_below_vl` | phase within 30 mV of VSS at VC1 of 0.30 V, 20 samples | at most 0.026 V | back in Phase 2 in 16 (missed) | up to 0.130 V in 15 (missed) |
+| `returns_below_vl` | no return to Phase 2 below VL, 20 samples | 1 in 4 (missed) | 1 in 15, no VL in 1 (missed) | 2 to 8 in 7 (missed) |
+
+The `trim` figures in both tables (`vh_trimmed`, `hysteresis`,
+`vh_untrimmed`, `phase1_below_vl`, `returns_below_vl`) are from `signoff
+sim signoff/guro.toml trim --samples 20` on d360fff, schematic, with the
+blocks loaded as the top level loads them and the trim search at 27 C.
 
 Notes on the figures:
 
