@@ -15,6 +15,9 @@ set dir         [spice::workdir]
 # diodes on ib1, and guro_ctrl on the phase net with VRECT held at 1.2 V
 # and Y1 and Y2 on 2 pF. C1 and the diodes are read from the top level and
 # guro_rect, so the bench follows them. Trim pins come through 1 kOhm.
+# guro_ctrl's outputs to guro_rect (p1, the S1 gate drive, and bst) carry
+# only guro_ctrl's own load here, not guro_rect's gates (signoff/pending,
+# trim_ctrl_outputs).
 proc loadLines {file pattern} {
     set handle [open $file r]
     set lines [regexp -all -inline -line $pattern [read $handle]]

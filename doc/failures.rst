@@ -1066,7 +1066,7 @@ A row that is still missed keeps its numbered attempts here.
    counts the returns to Phase 2 after VL. The loads move VC1 at the phase
    edges (charge shared with Y1 and Y2), so VH and VL are read at the last
    sample before the edge. ``signoff sim`` of ``trim`` at three corners,
-   20 parts each, on the pre-fix circuit:
+   20 parts each, on d360fff (schematic, the circuit before any attempt):
 
    - ss_cold: 16 parts back in Phase 2 by VC1 of 0.30 V, one with no VL
      (code 6, never leaves Phase 2). At VC1 near 0.40 V the load diode
@@ -1127,7 +1127,7 @@ A row that is still missed keeps its numbered attempts here.
 3.21 Hysteresis at ff_hot with the top level's loads (row ``hysteresis``)
    With the loads of 3.20, two ff_hot parts of 20 read 45.37 and 46.55 mV
    against at least 50 mV (least 72.98 mV at tt and 73.04 mV at ss_cold),
-   ``signoff sim`` of ``trim`` on the pre-fix circuit. A longer rh with
+   ``signoff sim`` of ``trim`` on d360fff (schematic). A longer rh with
    the fixed segment shorter by as much (attempts 3 to 5 of 3.20) raised
    the least ff_hot hysteresis to 51.33 and 52.72 mV with the comparator
    of attempts 3 and 4, and to 48.28 mV without it; not landed, with 3.20.

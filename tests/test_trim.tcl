@@ -28,7 +28,7 @@ near  trim_lag_known    {trim::lag [spice::table tests/cases/trim_lag.txt 2] 0.2
 fails trim_lag_short    {trim::lag [spice::table tests/cases/trim_lag.txt 2] 0.25 0.9} "*does not pass*"
 
 #---- below VL -----------------------------------------------------------------
-# trim_return: VL near 0.50 V, then two rises back into Phase 2 (at 0.43 V
+# trim_return: VL at 0.52 V, then two rises back into Phase 2 (at 0.43 V
 # and 0.38 V), low again at 0.30 V; trim_stuck never leaves Phase 2
 same  trim_returns_two  {trim::returns [spice::table tests/cases/trim_return.txt 2]} 2
 same  trim_returns_none {trim::returns [spice::table tests/cases/trim_ramp.txt 2]} 0
